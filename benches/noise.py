@@ -1,0 +1,49 @@
+#!/usr/bin/env python3
+"""Input-referred noise after a lock, an estimate from .noise with the locked code held and the tuner off."""
+
+import sys
+
+import frontend
+import lock
+import measure
+
+LOW_HZ = 1e3
+HIGH_HZ = 250e3
+
+
+def noise_deck(corner, code):
+    return "\n".join([
+        f"daybreak noise at {corner.name}, code {code}",
+        frontend.includes(corner, frontend.PARENTS[:-2]),
+        f"Vdd vdd 0 {corner.vdd}",
+        frontend.references(), frontend.half_bridge("dc 0 ac 1"), frontend.adc_load(),
+        frontend.held_analog(corner, code),
+        ".control",
+        "noise v(vout) vsig dec 50 500 300k",
+        "setplot noise1",
+        "set wr_singlescale", "set wr_vecnames",
+        "wrdata noise.dat inoise_spectrum onoise_spectrum",
+        ".endc", ".end",
+    ]) + "\n"
+
+
+def main():
+    corner = frontend.Corner()
+    result = lock.run_lock(corner)
+    frontend.run(corner, "noise", noise_deck(corner, result.code))
+    table = frontend.read_table(corner.folder / "noise.dat")
+    # referred to the lower arm's source; the half-bridge's Thevenin voltage moves by half of it
+    density = table["inoise_spectrum"] / 2
+    total = measure.band_rms(table["frequency"], density, LOW_HZ, HIGH_HZ)
+    output = measure.band_rms(table["frequency"], table["onoise_spectrum"], LOW_HZ, HIGH_HZ)
+    print(f"code = {result.code}")
+    print(f"output_noise_uvrms = {output * 1e6:.4g}")
+    print(f"noise_uvrms = {total * 1e6:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (frontend.BenchError, measure.MeasureError) as error:
+        print(f"noise: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,32 @@
+#!/usr/bin/env python3
+"""Locked supply power: the analog from a transient after a lock, the logic from the typical Liberty."""
+
+import sys
+
+import frontend
+import lock
+import logic_power
+import measure
+
+SETTLE_S = 3.0e-6
+
+
+def main():
+    corner = frontend.Corner()
+    result = lock.run_lock(corner, settle_s=SETTLE_S)
+    time = result.table["time"]
+    current = -measure.average(time, result.table["i(vdd)"], time[-1] - 1.0e-6, time[-1])
+    analog_mw = current * corner.vdd * 1e3
+    logic_mw = logic_power.locked_mw(corner.folder)
+    print(f"code = {result.code}")
+    print(f"analog_mw = {analog_mw:.4g}")
+    print(f"logic_mw = {logic_mw:.4g}")
+    print(f"power_mw = {analog_mw + logic_mw:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (frontend.BenchError, measure.MeasureError) as error:
+        print(f"power: {error}", file=sys.stderr)
+        sys.exit(1)

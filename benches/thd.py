@@ -1,0 +1,57 @@
+#!/usr/bin/env python3
+"""Distortion at 300 mVpp output and 20 kHz after a lock, with the locked code held and the tuner off."""
+
+import sys
+
+import numpy as np
+
+import frontend
+import lock
+import measure
+
+TONE_HZ = 20e3
+OUTPUT_PP = 0.300
+PERIODS = 5
+ANALYSED = 2
+
+
+def sine_deck(corner, code, amplitude):
+    stop = PERIODS / TONE_HZ
+    return "\n".join([
+        f"daybreak distortion at {corner.name}, code {code}",
+        frontend.includes(corner, frontend.PARENTS[:-2]),
+        ".option method=gear reltol=1e-4",
+        f"Vdd vdd 0 {corner.vdd}",
+        frontend.references(), frontend.half_bridge(f"sin(0 {amplitude:.6g} {TONE_HZ:g})"),
+        frontend.adc_load(),
+        frontend.held_analog(corner, code),
+        ".control",
+        "save v(vout)",
+        f"tran 20n {stop:.6g} 0 20n",
+        "set wr_singlescale", "set wr_vecnames",
+        "wrdata sine.dat v(vout)",
+        ".endc", ".end",
+    ]) + "\n"
+
+
+def main():
+    corner = frontend.Corner()
+    result = lock.run_lock(corner)
+    # the passband gain from the lower arm's source is half the macro's gain of ten
+    amplitude = OUTPUT_PP / 2 / 5.0
+    frontend.run(corner, "sine", sine_deck(corner, result.code, amplitude))
+    table = frontend.read_table(corner.folder / "sine.dat")
+    time, vout = table["time"], table["v(vout)"]
+    last = time >= time[-1] - ANALYSED / TONE_HZ
+    swing = float(np.max(vout[last]) - np.min(vout[last]))
+    print(f"code = {result.code}")
+    print(f"output_mvpp = {swing * 1e3:.4g}")
+    print(f"thd_db = {measure.thd_db(time, vout, TONE_HZ, ANALYSED):.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (frontend.BenchError, measure.MeasureError) as error:
+        print(f"thd: {error}", file=sys.stderr)
+        sys.exit(1)

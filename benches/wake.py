@@ -1,0 +1,106 @@
+#!/usr/bin/env python3
+"""Wake-up: one record holding a lock from every node at 0 V, a 1 us PD pulse after it, a tune cut short by a
+second PD pulse, and the lock that follows."""
+
+import sys
+
+import numpy as np
+
+import frontend
+import lock
+import measure
+
+FIRST_RELEASE_S = 1.0e-6
+HOLD_S = 0.2e-6              # locked time before PD is asserted again
+PULSE_S = 1.0e-6             # PD pulse
+MID_TUNE_S = 6.0e-6          # after the second release, past the bias wait
+SETTLE_S = 4.0e-6            # record kept after the last lock
+LIMIT_S = 80e-6              # a run that has not locked by then fails
+SENSOR_OFFSET = "dc 0.02"    # bridge off balance, so VOUT settles 0.1 V above VCM
+CLOCK_GATED = "v(xmacro.clk_gated)"
+
+
+def pause(after):
+    """Pause the run 'after' seconds from now."""
+    return ["delete all", "let last = length(time) - 1", f"let finish = time[last] + {after:.6g}",
+            "stop when time > $&finish", "resume"]
+
+
+def script(vdd):
+    high = f"{vdd / 2:.4g}"
+    lines = [f"stop when v(locked) > {high}", f"tran 5n {LIMIT_S:.6g} uic"]
+    lines += pause(HOLD_S)
+    lines += [f"alter vpdstep dc = {vdd}"] + pause(PULSE_S) + ["alter vpdstep dc = 0"]
+    lines += pause(MID_TUNE_S)
+    lines += [f"alter vpdstep dc = {vdd}"] + pause(PULSE_S) + ["alter vpdstep dc = 0"]
+    lines += ["delete all", f"stop when v(locked) > {high}", "resume"]
+    lines += pause(SETTLE_S)
+    return lines
+
+
+def releases(time, pd, vdd):
+    """Times at which PD falls through mid-supply."""
+    falling = np.nonzero((pd[:-1] >= vdd / 2) & (pd[1:] < vdd / 2))[0]
+    return [float(time[i + 1]) for i in falling]
+
+
+def lock_after(table, vdd, release, end):
+    """Code and LOCKED time of the lock that follows one release, before end."""
+    time = table["time"]
+    locked_at = measure.first_crossing(time, table["v(locked)"], vdd / 2, rising=True, after=release)
+    if locked_at > end:
+        raise frontend.BenchError(f"no lock between {release * 1e6:.3g} us and {end * 1e6:.3g} us")
+    index = min(int(np.searchsorted(time, locked_at + 50e-9)), time.size - 1)
+    return lock.decode(table, index, vdd), locked_at
+
+
+def edges_while(time, value, level, windows):
+    """Rising edges of value through level inside any of the windows."""
+    rising = np.nonzero((value[:-1] < level) & (value[1:] >= level))[0]
+    return sum(1 for i in rising if any(a <= time[i + 1] <= b for a, b in windows))
+
+
+def main():
+    corner = frontend.Corner()
+    vdd = corner.vdd
+    deck = frontend.lock_deck(corner, [(FIRST_RELEASE_S, False)], script(vdd), signal=SENSOR_OFFSET,
+                              save=(CLOCK_GATED,), record="wake.dat")
+    frontend.run(corner, "wake", deck)
+    table = frontend.read_table(corner.folder / "wake.dat")
+    time = table["time"]
+
+    found = releases(time, table["v(pd)"], vdd)
+    if len(found) != 3:
+        raise frontend.BenchError(f"expected three PD releases, found {len(found)}")
+    asserted = [float(t) for t in time[1:][(table["v(pd)"][:-1] < vdd / 2) & (table["v(pd)"][1:] >= vdd / 2)]]
+    if len(asserted) != 2:
+        raise frontend.BenchError(f"expected two PD pulses, found {len(asserted)}")
+
+    first, _ = lock_after(table, vdd, found[0], asserted[0])
+    interrupted = table["v(locked)"][(time > found[1]) & (time < asserted[1])]
+    if interrupted.size and interrupted.max() > vdd / 2:
+        raise frontend.BenchError("the tune meant to be cut short locked before the second pulse")
+    last, locked_at = lock_after(table, vdd, found[2], time[-1])
+
+    final = float(table["v(vout)"][-1])
+    settled = measure.settle_time(time, table["v(vout)"], found[2], final, 0.01)
+    wake = max(locked_at - found[2], settled)
+
+    powered_down = [(0.0, found[0]), (asserted[0], found[1]), (asserted[1], found[2])]
+    clock_edges = edges_while(time, table[CLOCK_GATED], vdd / 2, powered_down)
+
+    print(f"first_code = {first}")
+    print(f"last_code = {last}")
+    print(f"code_spread = {abs(first - last)}")
+    print(f"lock_us = {(locked_at - found[2]) * 1e6:.4g}")
+    print(f"settle_us = {settled * 1e6:.4g}")
+    print(f"pd_clock_edges = {clock_edges}")
+    print(f"wake_us = {wake * 1e6:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (frontend.BenchError, measure.MeasureError) as error:
+        print(f"wake: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,12 @@
+.subckt core VCM VREF1 VREF2 TUNE_EN RAMP_INT RAMP_RST CMP_CLK CMP_OUT MCODE0 MCODE1 MCODE2 MCODE3 MCODE4
++ SCODE0 SCODE1 SCODE2 SCODE3 SCODE4 O1 VG1 NBIAS PBIAS VDD VSS
+
+* TUNER
+XTUNE VC VREF2 VCM RAMP_INT RAMP_RST TUNE_EN PBIAS VDD VSS tuner
+XMAST VC MCODE0 MCODE1 MCODE2 MCODE3 MCODE4 VDD VSS master_bank
+XCMP VC VREF1 CMP_CLK TUNE_EN CMP_OUT NBIAS PBIAS VDD VSS comparator
+
+* FIRST INTEGRATOR BANK
+* Drawn interleaved with the master in one common-centroid array
+XB1 O1 VG1 VCM SCODE0 SCODE1 SCODE2 SCODE3 SCODE4 VDD VSS cap_bank
+.ends core

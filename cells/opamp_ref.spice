@@ -1,0 +1,31 @@
+.subckt opamp_ref OUT INP INN PBIAS PD VDD VSS
+
+* POWER-DOWN BUFFER
+XMPD1 PDB PD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMND1 PDB PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPD2 PDI PDB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMND2 PDI PDB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* INPUT STAGE
+XM5 TAIL PBIAS VDD VDD sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u            $ 2 units, 10 uA
+XM1 N1 INN TAIL VDD sg13_lv_pmos w=32u l=2u ng=8 as=10.88p ad=10.88p ps=69.44u pd=69.44u          $ 64 um2 for 0.4 mV offset
+XM2 N2 INP TAIL VDD sg13_lv_pmos w=32u l=2u ng=8 as=10.88p ad=10.88p ps=69.44u pd=69.44u
+XM3 N1 N1 VSS VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u                 $ long, low gm for offset
+XM4 N2 N1 VSS VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* OUTPUT STAGE
+XM6 OUT N2 VSS VSS sg13_lv_nmos w=16u l=4u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u             $ 4 x M4 for zero systematic offset
+XM7 OUT PBIAS VDD VDD sg13_lv_pmos w=8u l=1u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u            $ 4 units, 20 uA
+
+* COMPENSATION
+XRZ N2 NZ VSS rppd w=0.5u l=9.3u b=0 m=1           $ 5 k, about 1/gm of M6
+XCC NZ OUT cap_cmim w=36u l=36u                    $ 1.95 pF
+XCW1 N2 VSS cparasitic c=10f
+XCW2 OUT VSS cparasitic c=10f
+
+* POWER-DOWN CLAMPS
+XMS1 N1 PDI VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS2 N2 PDI VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS3 OUT PDI VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+.ends

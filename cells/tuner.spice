@@ -1,0 +1,41 @@
+.subckt tuner VC VREF2 VCM RAMP_INT RAMP_RST TUNE_EN PBIAS VDD VSS
+
+* INPUT BUFFERS
+XMEN1 ENB TUNE_EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMEP1 ENB TUNE_EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMIN1 INTB RAMP_INT VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMIP1 INTB RAMP_INT VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMIN2 INTP INTB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMIP2 INTP INTB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRN1 RSTB RAMP_RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRP1 RSTB RAMP_RST VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRN2 RSTP RSTB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; reset gates, 40 fF
+XMRP2 RSTP RSTB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* V-I CONVERTER
+* I = VREF2/Rn, Rn = R1/3 as four of the filter's own 8.33 k segments
+XOPR GATE VREF2 SRC PBIAS ENB VDD VSS opamp_ref
+XM1 DRAIN GATE SRC VSS sg13_lv_nmos w=10u l=2u ng=2 as=3.4p ad=3.4p ps=21.4u pd=21.4u  ; long for output resistance over the 0.2 V ramp
+XRN1 SRC RN1 VSS rppd w=0.5u l=16.14u b=0 m=1
+XRN2 RN1 RN2 VSS rppd w=0.5u l=16.14u b=0 m=1
+XRN3 RN2 RN3 VSS rppd w=0.5u l=16.14u b=0 m=1
+XRN4 RN3 VSS VSS rppd w=0.5u l=16.14u b=0 m=1
+
+* STEERING
+* M1 never stops: outside the window its current goes to a dump node of its own
+XMSI VC INTP DRAIN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; small junction on VC
+XMSD DUMP INTB DRAIN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMDP DUMP DUMP VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; near VCM at 6.3 uA, typical
+
+* RESET
+* Sized at ss_cold, where the NMOS half barely conducts at 0.6 V. Half-size dummies on VC take back
+* the channel charge of the release.
+XMRSN VC RSTP VCM VSS sg13_lv_nmos w=16u l=1u ng=4 as=5.44p ad=5.44p ps=34.7u pd=34.7u  ; long, low threshold
+XMRSP VC RSTB VCM VDD sg13_lv_pmos w=24u l=0.3u ng=4 as=8.16p ad=8.16p ps=50.7u pd=50.7u
+XMDN VC RSTB VC VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u  ; dummy
+XMDPM VC RSTP VC VDD sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=4.08p ps=25.4u pd=25.4u  ; dummy
+
+* WIRING
+XWVC VC VSS cparasitic c=30f
+XWG GATE VSS cparasitic c=10f
+.ends tuner

@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was read before design work by reviewers who had no part in it and had only the requirements and the
+plan. They worked concrete cases through it by hand and reported only faults they could show. The plan was fixed
+for every finding below, and no limit was eased. The last column names the bench or run that covers each case.
+Where that run is not built yet, or runs at typical only so far, the entry says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The V-I amplifier's inputs sit at VREF2 = 0.21 V, where an NMOS pair has no gain at ss_cold, so the ramp
+       current is not VREF2/Rn.
+     - serious
+     - PMOS-input ``opamp_ref`` for the V-I loop.
+     - ``reference`` bench (I(Rn) against VREF2/Rn) and ``stability.reference_pm_deg``, at every corner.
+   * - R2
+     - VC is not reset before the first ramp, so the first compare at 11111 crosses and locks at 31.
+     - serious
+     - RAMP_RST asserted whenever the tuner is not integrating, from reset on.
+     - ``wake`` bench: three locks in one record (from every node at 0 V, after a 1 us PD pulse, after a PD pulse
+       mid-tune) must give the same code; ``ctrl_tb`` checks RAMP_RST from reset to the first window.
+   * - R3
+     - The 26 MHz clock toggles every flop held in reset during power-down, about 13 to 16 uA.
+     - serious
+     - ``clock_gate`` on transistors holds the logic's clock low while PD is high.
+     - ``powerdown`` bench runs CLK at the pin; ``wake`` counts clock edges at the logic while PD is high.
+   * - R4
+     - StrongARM kickback moves the floating VC by about 10 mV at the decision.
+     - serious
+     - Static PMOS-input preamplifier ahead of the StrongARM.
+     - ``comparator_threshold`` bench: trip point with VC floating on 4.1 pF and 5.9 pF against a stiff source.
+   * - R5
+     - Master bit switches on the ramp node add code-dependent capacitance, up to 0.45 LSB between codes.
+     - serious
+     - Master switches on the grounded plate, off plates floating, one trim MIM for the VC parasitic.
+     - ``bank_match`` bench: master against slave at codes 0, 9, 16, 24 and 31, flat within 0.3%.
+   * - R6
+     - With half-LSB centring the typical target falls on a code boundary, so model and transistors can differ by
+       one code.
+     - serious
+     - Master offset by a further quarter LSB.
+     - ``tuned`` prints VC(T) at the locked code and the code above; both must lie at least 1 mV from VREF1.
+   * - R7
+     - 200 k unity inverters put a feedback pole low enough to leave 41 to 53 degrees of margin.
+     - serious
+     - invA and invB at 50 k in and out.
+     - ``stability`` bench, loop broken at every amplifier in place, codes 0 and 31.
+   * - R8
+     - Finite GBW and the distributed capacitance of long rppd lines move the corner by +1.4% and +2.6 to +10%.
+     - serious
+     - C_nom 4.87 pF, R1 100 k, R2 241 k, resistors netlisted as 0.5 um segments, GBW of 20 MHz at ss_cold.
+     - ``tuned`` on the segmented netlist; the one-segment comparison run is still to come.
+   * - R9
+     - A reset switch sized at typical leaves 15% of the swing at ss_cold and locks 5 codes high.
+     - serious
+     - Every switch at VCM sized at ss_cold (long NMOS, PMOS at 0.3 um).
+     - ``reference`` bench prints the reset residual at code 31; the per-bit Ron C run is still to come.
+   * - R10
+     - Reset release, window and compare shared clock edges, so edge skew of a nanosecond moved the lock by 0.65%.
+     - moderate
+     - Step of 8 clocks: 0 to 3 integrate, 4 settle, 5 compare, 6 reset, 7 idle.
+     - ``ctrl_tb`` checks that RAMP_RST never changes on a RAMP_INT edge; the 2 ns skew run is still to come.
+   * - R11
+     - The idle ramp current was dumped into VCM, so the reset level moved with the reference impedance.
+     - moderate
+     - Dump node of its own, references through 100 ohm in every bench.
+     - Every bench drives VCM, VREF1 and VREF2 through 100 ohm; the 0 ohm against 1 k run is still to come.
+   * - R12
+     - A 64-clock bias wait was shorter than the bias start-up.
+     - moderate
+     - 96-clock wait (3.7 us).
+     - ``startup`` bench (bias within 2% in 3 us) and ``ctrl_tb`` (wait length).
+   * - R13
+     - Mismatch budgeted at 2.5 sigma holds all 20 samples only about 78% of the time.
+     - moderate
+     - Mismatch budgeted at 3 sigma.
+     - ``mismatch`` bench, still to come with the model.
+   * - R14
+     - A fault aimed at the mismatch row would rerun it at every corner and stretch CI.
+     - moderate
+     - Faults aim at short rows.
+     - CI's log of ``signoff run``; no fault is planted yet.
+   * - C1
+     - The tuned-corner bench locks only the schematic core, so extra extracted capacitance on VC could move the
+       real lock by two codes unseen.
+     - serious
+     - The lock and the AC of ``tuned`` will run with the extracted core inside the macro at every corner.
+     - Still to come with the drawn core; ``tuned_corner`` stays pending until then.
+   * - C2
+     - A half-bridge fed from VDD puts VIN at VDD/2, so at 1.08 V the output sits on the rail.
+     - serious
+     - The half-bridge must be excited from a reference of twice VCM, independent of VDD (datasheet, Ports).
+     - Every bench excites its half-bridge from 1.2 V, twice VCM, at every corner.
+   * - C3
+     - Powering up with PD low leaves the flops in arbitrary states, possibly reading locked with a random code.
+     - serious
+     - PD must be held high while VDD rises and until it is valid (datasheet, Ports).
+     - ``wake`` starts with PD high during the supply ramp; ``logicreset`` checks every output is known under PD.

@@ -1,0 +1,108 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import frontend  # noqa: E402
+import lock  # noqa: E402
+import measure  # noqa: E402
+import stability  # noqa: E402
+import wake  # noqa: E402
+
+VDD = 1.2
+
+
+def code_table(code, points=4):
+    table = {"time": np.linspace(0, 1e-6, points)}
+    for bit in range(frontend.BITS):
+        table[f"v(code{bit})"] = np.full(points, VDD if (code >> bit) & 1 else 0.0)
+    return table
+
+
+# CODE DECODING
+
+@pytest.mark.parametrize("code", [0, 1, 16, 22, 31])
+def test_decode_reads_every_bit(code):
+    assert lock.decode(code_table(code), -1, VDD) == code
+
+
+def test_decode_keeps_the_bit_order():
+    assert lock.decode(code_table(0b00011), -1, VDD) != lock.decode(code_table(0b11000), -1, VDD)
+
+
+# STROBE SAMPLES
+
+def strobed(levels, period=300e-9):
+    time = np.arange(0, len(levels) * period, 1e-9)
+    strobe = np.where((time % period) > period * 0.6, VDD, 0.0)
+    vc = np.repeat(levels, int(round(period / 1e-9)))[: time.size]
+    return time, vc, strobe
+
+
+def test_strobe_samples_follow_each_step():
+    time, vc, strobe = strobed([0.45, 0.42, 0.39])
+    samples = lock.strobe_samples(time, vc, strobe, VDD)
+    assert samples == pytest.approx([0.45, 0.42, 0.39], abs=1e-6)
+
+
+def test_summarise_reports_the_last_two_steps():
+    time, vc, strobe = strobed([0.45, 0.402, 0.397])
+    table = code_table(12, time.size)
+    table.update({"time": time, "v(xmacro.xana.xcore.vc)": vc, "v(xmacro.cmp_clk)": strobe,
+                  "v(locked)": np.where(time > 0.85e-6, VDD, 0.0)})
+    result = lock.summarise(table, VDD, 0.1e-6)
+    assert result.code == 12
+    assert result.vc_lock_mv == pytest.approx(-3.0, abs=1e-3)
+    assert result.vc_above_mv == pytest.approx(2.0, abs=1e-3)
+    assert result.lock_us == pytest.approx(0.75, abs=0.01)
+
+
+def test_summarise_fails_without_a_lock():
+    time, vc, strobe = strobed([0.45, 0.42])
+    table = code_table(3, time.size)
+    table.update({"time": time, "v(xmacro.xana.xcore.vc)": vc, "v(xmacro.cmp_clk)": strobe,
+                  "v(locked)": np.zeros(time.size)})
+    with pytest.raises(frontend.BenchError):
+        lock.summarise(table, VDD, 0.1e-6)
+
+
+# WAKE RECORD
+
+def test_releases_finds_each_falling_edge():
+    time = np.linspace(0, 10e-6, 10001)
+    pd = np.where((time < 1e-6) | ((time > 4e-6) & (time < 5e-6)), VDD, 0.0)
+    assert wake.releases(time, pd, VDD) == pytest.approx([1e-6, 5e-6], abs=2e-9)
+
+
+def test_edges_while_counts_only_inside_the_windows():
+    time = np.linspace(0, 10e-6, 100001)
+    clock = np.where((time * 1e6) % 1 < 0.5, 0.0, VDD)
+    assert wake.edges_while(time, clock, VDD / 2, [(0, 3.1e-6)]) == 3
+    assert wake.edges_while(time, clock, VDD / 2, [(3.9e-6, 4.1e-6), (7.9e-6, 8.6e-6)]) == 1
+
+
+def test_lock_after_fails_when_the_lock_comes_too_late():
+    table = code_table(5, 1001)
+    table["time"] = np.linspace(0, 10e-6, 1001)
+    table["v(locked)"] = np.where(table["time"] > 8e-6, VDD, 0.0)
+    assert wake.lock_after(table, VDD, 1e-6, 9e-6)[0] == 5
+    with pytest.raises(frontend.BenchError):
+        wake.lock_after(table, VDD, 1e-6, 7e-6)
+
+
+# PROBE INSERTION
+
+def test_probe_goes_between_the_pin_and_its_net():
+    text = "XI1 O1 VCM VG1 NBIAS PD VDD VSS opamp\nXI2 O2 VCM VG2 NBIAS PD VDD VSS opamp\n"
+    changed = stability.probed(text, "XI1", "pxi1")
+    assert "XI1 pxi1_net VCM VG1" in changed
+    assert "Vpxi1 pxi1_net O1 dc 0 ac 0" in changed
+    assert "XI2 O2 VCM VG2" in changed
+
+
+def test_probe_of_a_missing_instance_fails():
+    with pytest.raises(frontend.BenchError):
+        stability.probed("XI1 O1 VCM VG1 opamp\n", "XI9", "pxi9")
