@@ -1,9 +1,13 @@
 PYTHON ?= python3
 CONFIG := signoff/daybreak.toml
 
-.PHONY: all build cosim synth netlists test lock signoff clean
+.PHONY: all deps build cosim synth netlists test lock signoff clean
 
 all: build
+
+# the Python packages that the benches and tests import
+deps:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
 
 build: cosim synth
 
@@ -18,13 +22,13 @@ synth:
 	bash scripts/synth_logic.sh
 
 # one wake-up and lock at typical; prints the locked code and the tuned corner
-lock: build
+lock: deps build
 	signoff sim $(CONFIG) tuned --corner tt
 
 signoff: build
 	signoff run $(CONFIG)
 
-test: build
+test: deps build
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was read before design work by reviewers who had no part in it and had only the requirements and the
-plan. They worked concrete cases through it by hand and reported only faults they could show. The plan was fixed
-for every finding below, and no limit was eased. The last column names the bench or run that covers each case.
-Where that run is not built yet, or runs at typical only so far, the entry says so.
+The plan was reviewed before design work, with only the requirements and the plan as input. Concrete cases
+were worked through it step by step, and only faults that could be shown with a failing case were reported. The
+plan was fixed for every finding below, and no limit was eased. The last column names the bench or run that
+covers each case. Where that run is not built yet, or runs at typical only so far, the entry says so.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +56,8 @@ Where that run is not built yet, or runs at typical only so far, the entry says 
    * - R8
      - Finite GBW and the distributed capacitance of long rppd lines move the corner by +1.4% and +2.6 to +10%.
      - serious
-     - C_nom 4.87 pF, R1 100 k, R2 241 k, resistors netlisted as 0.5 um segments, GBW of 20 MHz at ss_cold.
+     - C_nom 4.87 pF, R1 100 k, R2 241 k, resistors netlisted as 0.5 um segments, GBW of 20 MHz at ss_cold. The
+       filter's segments are then pre-distorted 2.1% longer than the tuner's, from the first tuned runs.
      - ``tuned`` on the segmented netlist; the one-segment comparison run is still to come.
    * - R9
      - A reset switch sized at typical leaves 15% of the swing at ss_cold and locks 5 codes high.

@@ -4,17 +4,23 @@
 import argparse
 from pathlib import Path
 
-# Segment of the rppd lines, 0.5 um wide: 8.33 k at typical (260 ohm/sq plus both heads)
-SEGMENT_LENGTH_UM = 16.14
+# Segment of the tuner's Rn, 0.5 um wide: 8.33 k at typical (260 ohm/sq plus both heads)
+TUNER_SEGMENT_LENGTH_UM = 16.14
+# The filter's segments are 2.1 % longer than the tuner's. The ladder's op-amps, banks' switches and wire
+# loads raise the corner by 2.6 % at typical and 4.8 % at ff_hot over the ideal RC ladder (tuned runs of
+# the first cut); a 2 % lower RC target centres the spread of the three corners. Same width, same
+# orientation, so the ratio tracks over process and temperature.
+SEGMENT_LENGTH_UM = 16.48
 HALF_SEGMENT_LENGTH_UM = 7.81
 
-# Segments of each line. R1 = 12 segments = 100 k, R2 = 29 segments = 241.7 k, and Rn in the tuner
-# is 4 of the same segments, so every time constant is set by a ratio of identical segments.
+# Segments of each line. R1 = 12 segments = 102 k, R2 = 29 segments = 246.6 k; Rn in the tuner is 4
+# tuner segments, so every time constant is set by a ratio of segments of one width.
 LINES = {
     "r1": (12, SEGMENT_LENGTH_UM, 0.5),
     "r2": (29, SEGMENT_LENGTH_UM, 0.5),
-    "rinv": (12, HALF_SEGMENT_LENGTH_UM, 0.5),      # 50 k, inverters
-    "rin": (8, 4.02, 2.0),                          # 4.5 k, wide; the bench's 500 ohm source completes Rin
+    "rinv": (12, HALF_SEGMENT_LENGTH_UM, 0.5),      # 50 k, inverters; only their ratio matters
+    "rin": (8, 4.10, 2.0),                          # 4.55 k, wide, scaled with R1 to hold the 20 dB gain;
+                                                    # the bench's 500 ohm source completes Rin
 }
 
 LEAD_SIDE_UM = 14.1          # 0.3 pF
