@@ -148,7 +148,8 @@ def clock(vdd, start=0.0):
 def pd_source(vdd, edges):
     """PD from the bench through 50 ohm; edges is a list of (time, high) pairs, starting high.
 
-    Vpdstep, in series and at 0 V, lets a control script move PD while a run is paused.
+    Vpdstep, in series and at 0 V, lets a control script move PD while a run is paused. Its step would have no
+    edge at all, so 10 pF of pin and trace behind the 50 ohm gives every PD edge a 0.5 ns time constant.
     """
     points = [f"0 {vdd}"]
     level = vdd
@@ -157,7 +158,7 @@ def pd_source(vdd, edges):
         points += [f"{time:.6g} {level}", f"{time + 1e-9:.6g} {new}"]
         level = new
     return "\n".join(["* POWER-DOWN", f"Vpdsrc pd_base 0 pwl({' '.join(points)})", "Vpdstep pd_src pd_base dc 0",
-                      "Rpd pd_src pd 50"])
+                      "Rpd pd_src pd 50", "Cpd pd 0 10p"])
 
 
 def code_held(code, vdd):

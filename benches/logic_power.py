@@ -29,22 +29,39 @@ def report(folder, liberty, activity):
     except subprocess.TimeoutExpired as error:
         raise frontend.BenchError("OpenSTA ran past 120 s") from error
     (Path(folder) / f"power_{liberty.stem}.log").write_text(result.stdout + result.stderr)
-    match = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", result.stdout, re.MULTILINE)
-    if result.returncode != 0 or not match:
+    if result.returncode != 0:
         raise frontend.BenchError(f"OpenSTA gave no power report for {liberty.name}")
-    internal, switching, leakage, total = (float(value) for value in match.groups())
+    return total_row(result.stdout, liberty.name)
+
+
+def total_row(text, name):
+    """Leakage and total power in watts from the Total row of report_power."""
+    match = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", text, re.MULTILINE)
+    if not match:
+        raise frontend.BenchError(f"OpenSTA gave no power report for {name}")
+    try:
+        internal, switching, leakage, total = (float(value) for value in match.groups())
+    except ValueError as error:
+        raise frontend.BenchError(f"OpenSTA's power report for {name} has a garbled Total row") from error
     return leakage, total
+
+
+def worst_current(leakages):
+    """Highest leakage current in uA of {view: (leakage in W, supply in V)}, and its view."""
+    if not leakages:
+        raise frontend.BenchError("no leakage view was read")
+    name = max(leakages, key=lambda view: leakages[view][0] / leakages[view][1])
+    leakage, supply = leakages[name]
+    return leakage / supply * 1e6, name
 
 
 def leakage_ua(folder):
     """Worst logic leakage current over the kit's views, and the view it came from."""
-    worst, name = None, None
+    leakages = {}
     for view, supply in LEAKAGE_VIEWS.items():
-        leakage, _ = report(folder, LIBERTY / view, "set_power_activity -global -activity 0")
-        current = leakage / supply * 1e6
-        if worst is None or current > worst:
-            worst, name = current, view
-    return worst, name
+        leakage, _ = report(folder, LIBERTY / view, "set_power_activity -global -density 0")
+        leakages[view] = (leakage, supply)
+    return worst_current(leakages)
 
 
 def locked_mw(folder):

@@ -44,6 +44,13 @@ def releases(time, pd, vdd):
     return [float(time[i + 1]) for i in falling]
 
 
+def assertions(time, pd, vdd, after):
+    """Times at which PD rises through mid-supply after a given time. PD starts from 0 V with the supply and
+    the pin's capacitance, so its first rise is part of power-up and is left out by 'after'."""
+    rising = np.nonzero((pd[:-1] < vdd / 2) & (pd[1:] >= vdd / 2))[0]
+    return [float(time[i + 1]) for i in rising if time[i + 1] > after]
+
+
 def lock_after(table, vdd, release, end):
     """Code and LOCKED time of the lock that follows one release, before end."""
     time = table["time"]
@@ -72,7 +79,7 @@ def main():
     found = releases(time, table["v(pd)"], vdd)
     if len(found) != 3:
         raise frontend.BenchError(f"expected three PD releases, found {len(found)}")
-    asserted = [float(t) for t in time[1:][(table["v(pd)"][:-1] < vdd / 2) & (table["v(pd)"][1:] >= vdd / 2)]]
+    asserted = assertions(time, table["v(pd)"], vdd, found[0])
     if len(asserted) != 2:
         raise frontend.BenchError(f"expected two PD pulses, found {len(asserted)}")
 

@@ -58,7 +58,8 @@ covers each case. Where that run is not built yet, or runs at typical only so fa
      - serious
      - C_nom 4.87 pF, R1 100 k, R2 241 k, resistors netlisted as 0.5 um segments, GBW of 20 MHz at ss_cold. The
        filter's segments are then pre-distorted 2.1% longer than the tuner's, from the first tuned runs.
-     - ``tuned`` on the segmented netlist; the one-segment comparison run is still to come.
+     - ``tuned`` on the segmented netlist. ``segments`` runs the same AC with each line as one rppd, which
+       moved the corner by +1.2% at typical (schematic).
    * - R9
      - A reset switch sized at typical leaves 15% of the swing at ss_cold and locks 5 codes high.
      - serious

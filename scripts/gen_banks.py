@@ -99,10 +99,10 @@ def master_bank(parasitic_units):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--parasitic-units", type=float, default=5.77,
-                        help="VC parasitic outside the bank, in sub-units. The first cut's tuned run at "
-                             "typical put the lock 0.2 mV from a code edge with 6.2; 0.43 sub-unit less "
-                             "taken out moves the typical target to the middle of the code above")
+    parser.add_argument("--parasitic-units", type=float, default=5.25,
+                        help="VC parasitic outside the bank, in sub-units. Typical tuned runs held the ramp "
+                             "0.17 mV past VREF1 at the code above the lock with 6.2, and 1.2 mV with 5.77; "
+                             "5.25 puts the typical target near the middle of its code")
     parser.add_argument("--out", default=str(Path(__file__).resolve().parent.parent / "cells"))
     args = parser.parse_args()
     out = Path(args.out)

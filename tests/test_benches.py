@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import frontend  # noqa: E402
 import lock  # noqa: E402
+import logic_power  # noqa: E402
 import measure  # noqa: E402
 import stability  # noqa: E402
 import wake  # noqa: E402
@@ -77,6 +78,17 @@ def test_releases_finds_each_falling_edge():
     assert wake.releases(time, pd, VDD) == pytest.approx([1e-6, 5e-6], abs=2e-9)
 
 
+def test_assertions_leave_out_the_rise_at_power_up():
+    time = np.linspace(0, 10e-6, 10001)
+    # low at the start, up with the supply, released at 1 us, pulsed high from 3 us to 4 us and from 6 us to 7 us
+    pd = np.where((time > 0.2e-6) & (time < 1e-6) | (time > 3e-6) & (time < 4e-6) | (time > 6e-6) & (time < 7e-6),
+                  VDD, 0.0)
+    first = wake.releases(time, pd, VDD)[0]
+    assert first == pytest.approx(1e-6, abs=2e-9)
+    assert wake.assertions(time, pd, VDD, first) == pytest.approx([3e-6, 6e-6], abs=2e-9)
+    assert len(wake.assertions(time, pd, VDD, 0.0)) == 3
+
+
 def test_edges_while_counts_only_inside_the_windows():
     time = np.linspace(0, 10e-6, 100001)
     clock = np.where((time * 1e6) % 1 < 0.5, 0.0, VDD)
@@ -106,3 +118,47 @@ def test_probe_goes_between_the_pin_and_its_net():
 def test_probe_of_a_missing_instance_fails():
     with pytest.raises(frontend.BenchError):
         stability.probed("XI1 O1 VCM VG1 opamp\n", "XI9", "pxi9")
+
+
+# LOGIC POWER FROM OPENSTA
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_total_row_reads_leakage_and_total():
+    leakage, total = logic_power.total_row((CASES / "sta_clocked_report.txt").read_text(), "typ")
+    assert leakage == pytest.approx(2.45e-8)
+    assert total == pytest.approx(3.60e-5)
+
+
+def test_total_row_of_an_idle_report():
+    leakage, total = logic_power.total_row((CASES / "sta_leakage_report.txt").read_text(), "fast")
+    assert leakage == pytest.approx(5.35e-8)
+    assert total == pytest.approx(5.35e-8)
+
+
+@pytest.mark.parametrize("text", ["", "Error 307: -activity requires a clock to be defined\n",
+                                  "Total                  3.60e-05   0.00e+00   n/a   3.60e-05 100.0%\n"])
+def test_total_row_refuses_a_missing_or_garbled_report(text):
+    with pytest.raises(frontend.BenchError):
+        logic_power.total_row(text, "typ")
+
+
+def test_worst_leakage_current_in_either_order():
+    low, high = ("a.lib", (1.2e-8, 1.2)), ("b.lib", (5.4e-8, 1.08))
+    for order in ([low, high], [high, low]):
+        current, view = logic_power.worst_current(dict(order))
+        assert view == "b.lib"
+        assert current == pytest.approx(0.05)
+
+
+def test_worst_leakage_divides_by_each_view_supply():
+    # more power at the higher supply, yet less current
+    current, view = logic_power.worst_current({"fast": (6.0e-8, 1.32), "slow": (5.0e-8, 1.08)})
+    assert view == "slow"
+    assert current == pytest.approx(5.0e-8 / 1.08 * 1e6)
+
+
+def test_worst_leakage_needs_a_view():
+    with pytest.raises(frontend.BenchError):
+        logic_power.worst_current({})

@@ -4,7 +4,6 @@ import shutil
 import subprocess
 import sys
 
-import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RTL = os.path.join(ROOT, "rtl", "daybreak_ctrl.sv")
@@ -63,7 +62,6 @@ def test_cosim_build():
 
 # DELIBERATE BUG
 # The patch makes the counter wrap at 0. ctrl_tb must notice, or it proves nothing.
-@pytest.mark.skipif(shutil.which("patch") is None, reason="patch is not installed")
 def test_ctrl_tb_catches_a_wrapping_counter(tmp_path):
     broken = tmp_path / "daybreak_ctrl.sv"
     shutil.copy(RTL, broken)

@@ -183,7 +183,7 @@ def test_phase_margin_takes_the_worst_crossing():
     freq = np.logspace(2, 10, 4000)
     s = 1j * freq
     # crosses once near 1 MHz with a lead, rises again through a resonance, crosses near 30 MHz
-    loop = 1e4 / (1 + s / 1e2) * (1 + s / 3e6) / (1 + s / 1e8) ** 0 * 1 / (1 + 0.2 * s / 3e7 + (s / 3e7) ** 2)
+    loop = 1e4 / (1 + s / 1e2) * (1 + s / 3e6) / (1 + 0.2 * s / 3e7 + (s / 3e7) ** 2)
     unity, margin = measure.phase_margin(freq, loop)
     assert margin < 60
 

@@ -1,0 +1,41 @@
+# Tuning loop design notes
+
+These notes record the failures met while bringing up the lock of the whole macro. Every figure is from the
+schematic, with the bench and corner named.
+
+## VC parasitic and the code edge
+
+The master bank takes the capacitance that VC sees outside the bank (the reset and steering switches, the
+comparator's input pair and the wiring) out of its fixed part, and a trim MIM makes up the fraction of a
+sub-unit. The first cut allowed 6.2 sub-units for it. The first `tuned` run at typical then locked at code 15
+with the held ramp 4.9 mV below VREF1 and only 0.17 mV above it at the code above, so the typical target sat on
+a code edge and model and transistors could land a code apart.
+
+We cut the allowance to 5.77 sub-units (`gen_banks.py --parasitic-units`), which moved the held ramp by about
+1.1 mV and left 1.2 mV at the code above, then to 5.25 sub-units to put the typical target near the middle of
+its code, about 2.5 mV from VREF1 on each side. The allowance must be taken again from the extracted core,
+because the drawn VC wiring will differ from the estimate.
+
+## Corner of the filter against the tuner
+
+With the filter's and the tuner's rppd segments equal, the first tuned runs gave 259.4 kHz at typical and
+262.2 kHz at ff_hot, which is +3.8% and +4.9% from 250 kHz with the lock itself close to its target. The
+excess comes from the op-amps' finite bandwidth and the distributed capacitance of the long rppd lines, which
+the tuner's single resistor does not see. We lengthened every filter segment by 2.1% (16.48 um against the
+tuner's 16.14 um) and scaled the input resistor with R1 to keep 20 dB. Because the error moves with the corner,
+this pre-distortion only centres it, and the spread between corners stays.
+
+## Length of the lock transient
+
+The lock takes up to about 19 us of circuit time, on a few thousand transistors with the logic in d_cosim. The
+first lock runs, with a finer step and the whole record kept, were too slow for CI. The benches now take a 5 ns
+maximum step, save only the nets they measure, and stop the transient when LOCKED rises, then resume for the
+settling they need. A lock at typical now takes about 5 minutes.
+
+## Phase margin read past 180 degrees
+
+The first stability runs read the phase of the return ratio as the principal angle, so a loop whose lag passed
+180 degrees before unity gain was reported with a large positive margin. The phase is now unwrapped from the
+lowest frequency and the margin taken as 180 degrees less its magnitude, with the least margin kept where the
+gain crosses one more than once. `tests/test_measure.py` holds a two-pole, a three-pole, an unstable and a
+sign-flipped loop with known answers.
