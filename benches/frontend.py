@@ -190,6 +190,23 @@ def held_analog(corner, code):
     ])
 
 
+def held_deck(corner, title, code, signal, control, options=(), leapfrog=None):
+    """Deck of the analog macro with the locked code held and the tuner off; leapfrog swaps in another ladder."""
+    parents = PARENTS[:-2]
+    ladder = []
+    if leapfrog is not None:
+        parents = [name for name in parents if name != "leapfrog"]
+        ladder = [f".include {leapfrog}"]
+    return "\n".join([
+        f"{title} at {corner.name}, code {code}",
+        includes(corner, parents), *ladder, *options,
+        f"Vdd vdd 0 {corner.vdd}",
+        references(), half_bridge(signal), adc_load(),
+        held_analog(corner, code),
+        ".control", *control, ".endc", ".end",
+    ]) + "\n"
+
+
 def until_lock(vdd, stop, settle, step="5n"):
     """Transient that ends settle after LOCKED rises, or at stop if it never does."""
     return [

@@ -12,19 +12,9 @@ HIGH_HZ = 250e3
 
 
 def noise_deck(corner, code):
-    return "\n".join([
-        f"daybreak noise at {corner.name}, code {code}",
-        frontend.includes(corner, frontend.PARENTS[:-2]),
-        f"Vdd vdd 0 {corner.vdd}",
-        frontend.references(), frontend.half_bridge("dc 0 ac 1"), frontend.adc_load(),
-        frontend.held_analog(corner, code),
-        ".control",
-        "noise v(vout) vsig dec 50 500 300k",
-        "setplot noise1",
-        "set wr_singlescale", "set wr_vecnames",
-        "wrdata noise.dat inoise_spectrum onoise_spectrum",
-        ".endc", ".end",
-    ]) + "\n"
+    control = ["noise v(vout) vsig dec 50 500 300k", "setplot noise1",
+               "set wr_singlescale", "set wr_vecnames", "wrdata noise.dat inoise_spectrum onoise_spectrum"]
+    return frontend.held_deck(corner, "daybreak noise", code, "dc 0 ac 1", control)
 
 
 def main():

@@ -17,21 +17,10 @@ ANALYSED = 2
 
 def sine_deck(corner, code, amplitude):
     stop = PERIODS / TONE_HZ
-    return "\n".join([
-        f"daybreak distortion at {corner.name}, code {code}",
-        frontend.includes(corner, frontend.PARENTS[:-2]),
-        ".option method=gear reltol=1e-4",
-        f"Vdd vdd 0 {corner.vdd}",
-        frontend.references(), frontend.half_bridge(f"sin(0 {amplitude:.6g} {TONE_HZ:g})"),
-        frontend.adc_load(),
-        frontend.held_analog(corner, code),
-        ".control",
-        "save v(vout)",
-        f"tran 20n {stop:.6g} 0 20n",
-        "set wr_singlescale", "set wr_vecnames",
-        "wrdata sine.dat v(vout)",
-        ".endc", ".end",
-    ]) + "\n"
+    control = ["save v(vout)", f"tran 20n {stop:.6g} 0 20n",
+               "set wr_singlescale", "set wr_vecnames", "wrdata sine.dat v(vout)"]
+    return frontend.held_deck(corner, "daybreak distortion", code, f"sin(0 {amplitude:.6g} {TONE_HZ:g})", control,
+                              options=[".option method=gear reltol=1e-4"])
 
 
 def main():

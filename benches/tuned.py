@@ -10,40 +10,35 @@ import lock
 import measure
 
 
-def ac_deck(corner, code):
-    return "\n".join([
-        f"daybreak tuned AC at {corner.name}, code {code}",
-        frontend.includes(corner, frontend.PARENTS[:-2]),
-        f"Vdd vdd 0 {corner.vdd}",
-        frontend.references(), frontend.half_bridge("dc 0 ac 1"), frontend.adc_load(),
-        frontend.held_analog(corner, code),
-        ".control",
-        "save v(vout)",
-        "ac dec 100 1k 2meg",
-        "let gain = vm(vout)",
-        "set wr_singlescale", "set wr_vecnames",
-        "wrdata ac.dat gain",
-        ".endc", ".end",
-    ]) + "\n"
+def ac_deck(corner, code, record="ac", leapfrog=None):
+    control = ["save v(vout)", "ac dec 100 1k 2meg", "let gain = vm(vout)",
+               "set wr_singlescale", "set wr_vecnames", f"wrdata {record}.dat gain"]
+    return frontend.held_deck(corner, "daybreak tuned AC", code, "dc 0 ac 1", control, leapfrog=leapfrog)
+
+
+def corner_and_gain(corner, code, record="ac", leapfrog=None):
+    """-3 dB corner in kHz and gain at 10 kHz in dB of the macro with the code held."""
+    frontend.run(corner, record, ac_deck(corner, code, record, leapfrog))
+    table = frontend.read_table(corner.folder / f"{record}.dat")
+    freq = table["frequency"]
+    # gain from the half-bridge's Thevenin voltage, which moves by half of the lower arm's source
+    gain_db = 20 * np.log10(2 * table["gain"])
+    return measure.corner_hz(freq, gain_db, 10e3) / 1e3, measure.gain_at(freq, gain_db, 10e3)
 
 
 def main():
     corner = frontend.Corner()
     result = lock.run_lock(corner)
 
-    frontend.run(corner, "ac", ac_deck(corner, result.code))
-    table = frontend.read_table(corner.folder / "ac.dat")
-    freq = table["frequency"]
-    # gain from the half-bridge's Thevenin voltage, which moves by half of the lower arm's source
-    gain_db = 20 * np.log10(2 * table["gain"])
+    fc_khz, gain_db = corner_and_gain(corner, result.code)
 
     print(f"code = {result.code}")
     print(f"lock_us = {result.lock_us:.4g}")
     print(f"vc_lock_mv = {result.vc_lock_mv:.4g}")
     if result.vc_above_mv is not None:
         print(f"vc_above_mv = {result.vc_above_mv:.4g}")
-    print(f"gain_db = {measure.gain_at(freq, gain_db, 10e3):.4f}")
-    print(f"fc_khz = {measure.corner_hz(freq, gain_db, 10e3) / 1e3:.4f}")
+    print(f"gain_db = {gain_db:.4f}")
+    print(f"fc_khz = {fc_khz:.4f}")
 
 
 if __name__ == "__main__":

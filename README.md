@@ -80,8 +80,9 @@ bench at the named corner. They are not a sign-off.
 | Tuned -3 dB corner | 235 to 265 kHz | 254.08 kHz (code 15) | 250.62 kHz (code 9) | 256.76 kHz (code 23) | `tuned` |
 | Passband gain at 10 kHz | 19.5 to 20.5 dB | 19.97 dB | 20.06 dB | 19.87 dB | `tuned` |
 | Held ramp against VREF1, locked code and code above | below -1 mV, above 1 mV | -2.47, +2.49 mV | -4.37, +1.59 mV | -1.19, +2.87 mV | `tuned` |
-| Wake-up to locked and settled within 1% | 25 us | WAKE_US | | | `wake` |
-| Same code after a PD pulse and a tune cut short | 0 codes | WAKE_SPREAD | | | `wake` |
+| Wake-up to locked and settled within 1% | 25 us | 8.93 us | | | `wake` |
+| Same code after a PD pulse and a tune cut short | 0 codes | 0 codes | | | `wake` |
+| Clock edges reaching the logic while PD is high | 0 edges | 0 | | | `wake` |
 | Power-down current, analog and logic leakage | 2 uA | | | 0.98 uA | `powerdown` |
 | Locked power | 1.2 mW | 0.79 mW | | | `power` |
 | Input-referred noise, 1 kHz to 250 kHz, at 85 C (estimate from .noise) | 40 uVrms | 27.3 uVrms | | | `noise` |
