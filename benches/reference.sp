@@ -3,6 +3,9 @@ tuner reference current, ramp and reset at code 31
 .param clk = 38.4615n
 .param t0 = 2u
 
+* The residual is read to 0.01 mV, far below what the default tolerance resolves at 0.6 V.
+.option reltol=1e-5
+
 * SUPPLY, BIAS AND REFERENCES THROUGH 100 OHM
 Vdd vdd 0 {vdd}
 Vpd pd 0 0

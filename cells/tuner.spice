@@ -9,7 +9,7 @@ XMIN2 INTP INTB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.
 XMIP2 INTP INTB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMRN1 RSTB RAMP_RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMRP1 RSTB RAMP_RST VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMRN2 RSTP RSTB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; reset gates, 40 fF
+XMRN2 RSTP RSTB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; about 0.4 pF of reset gates
 XMRP2 RSTP RSTB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * V-I CONVERTER
@@ -30,10 +30,10 @@ XMDP DUMP DUMP VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u 
 * RESET
 * Sized at ss_cold, where the NMOS half barely conducts at 0.6 V. Half-size dummies on VC take back
 * the channel charge of the release.
-XMRSN VC RSTP VCM VSS sg13_lv_nmos w=16u l=1u ng=4 as=5.44p ad=5.44p ps=34.7u pd=34.7u  ; long, low threshold
-XMRSP VC RSTB VCM VDD sg13_lv_pmos w=24u l=0.3u ng=4 as=8.16p ad=8.16p ps=50.7u pd=50.7u
-XMDN VC RSTB VC VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u  ; dummy
-XMDPM VC RSTP VC VDD sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=4.08p ps=25.4u pd=25.4u  ; dummy
+XMRSN VC RSTP VCM VSS sg13_lv_nmos w=24u l=1u ng=6 as=8.16p ad=8.16p ps=52u pd=52u  ; long, low threshold
+XMRSP VC RSTB VCM VDD sg13_lv_pmos w=36u l=0.3u ng=6 as=12.24p ad=12.24p ps=76u pd=76u  ; 0.18 mV left after one clock, ss_cold
+XMDN VC RSTB VC VSS sg13_lv_nmos w=12u l=1u ng=3 as=4.08p ad=4.08p ps=26u pd=26u  ; dummy
+XMDPM VC RSTP VC VDD sg13_lv_pmos w=18u l=0.3u ng=3 as=6.12p ad=6.12p ps=38u pd=38u  ; dummy
 
 * WIRING
 XWVC VC VSS cparasitic c=30f

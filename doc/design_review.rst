@@ -64,7 +64,8 @@ covers each case. Where that run is not built yet, or runs at typical only so fa
      - A reset switch sized at typical leaves 15% of the swing at ss_cold and locks 5 codes high.
      - serious
      - Every switch at VCM sized at ss_cold (long NMOS, PMOS at 0.3 um).
-     - ``reference`` bench prints the reset residual at code 31; the per-bit Ron C run is still to come.
+     - ``reference`` bench holds the reset residual at code 31 to 0.5 mV at every corner. Its first CI run read
+       1.09 mV at ss_cold, and the switch was widened by half. The per-bit Ron C run is still to come.
    * - R10
      - Reset release, window and compare shared clock edges, so edge skew of a nanosecond moved the lock by 0.65%.
      - moderate

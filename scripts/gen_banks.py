@@ -99,10 +99,12 @@ def master_bank(parasitic_units):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--parasitic-units", type=float, default=5.25,
-                        help="VC parasitic outside the bank, in sub-units. Typical tuned runs held the ramp "
-                             "0.17 mV past VREF1 at the code above the lock with 6.2, and 1.2 mV with 5.77; "
-                             "5.25 puts the typical target near the middle of its code")
+    parser.add_argument("--parasitic-units", type=float, default=6.41,
+                        help="VC parasitic outside the bank, in sub-units. With the first reset switch, "
+                             "typical tuned runs held the ramp 0.17 mV past VREF1 at the code above the lock "
+                             "with 6.2, 1.2 mV with 5.77, and 2.5 mV, the middle of the code, with 5.25. The "
+                             "wider reset switch adds 1.16 sub-units on VC (1.05 percent less ramp at code 31, "
+                             "reference bench at typical)")
     parser.add_argument("--out", default=str(Path(__file__).resolve().parent.parent / "cells"))
     args = parser.parse_args()
     out = Path(args.out)

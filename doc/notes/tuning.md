@@ -39,3 +39,17 @@ The first stability runs read the phase of the return ratio as the principal ang
 lowest frequency and the margin taken as 180 degrees less its magnitude, with the least margin kept where the
 gain crosses one more than once. `tests/test_measure.py` holds a two-pole, a three-pole, an unstable and a
 sign-flipped loop with known answers.
+
+## Reset switch at ss_cold
+
+The first CI run left 1.09 mV between VC and VCM at the end of the one-clock reset at code 31 at ss_cold,
+against our own limit of 0.5 mV (`reference`). At 1.08 V and -40 C both halves of the transmission gate have
+barely 0.5 V of gate drive at VCM, so the last millivolts settle slowly. A rerun with `reltol=1e-5` gave
+1.005 mV, so the miss was real and not the solver's tolerance, which at its default is about 0.6 mV at
+0.6 V. The other corners read 0.008 mV and 0 mV.
+
+We made both halves 1.5 times wider (NMOS 24 um/1 um, PMOS 36 um/0.3 um) and scaled the dummies with them.
+The residual at ss_cold fell to 0.18 mV. Doubling them gave 0.04 mV, but the step at release grew to 2 mV at
+ff_hot, so we kept 1.5 times. The wider switch adds about 70 fF on VC (1.05% less ramp at code 31 at
+typical), and the master's parasitic allowance went up by the same 1.16 sub-units to 6.41. The `reference`
+deck now runs at `reltol=1e-5`.
