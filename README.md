@@ -72,37 +72,42 @@ start a wake-up. Flops powered up with PD low start in arbitrary states and may 
 
 ## Results
 
-All figures below come from the schematic (no layout exists yet), each from one `signoff sim` run of the named
-bench at the named corner. They are not a sign-off.
+Every figure below comes from the schematic, because no layout exists yet. They are from `.ci/run` on a fresh
+clone of commit 8e4c572, whose `signoff run signoff/daybreak.toml` ended in SIGNOFF OPEN. Each row names its
+bench, and a blank cell is a corner at which that row is not judged. They are not a sign-off.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Tuned -3 dB corner | 235 to 265 kHz | 254.08 kHz (code 15) | 250.62 kHz (code 9) | 256.76 kHz (code 23) | `tuned` |
-| Passband gain at 10 kHz | 19.5 to 20.5 dB | 19.97 dB | 20.06 dB | 19.87 dB | `tuned` |
-| Held ramp against VREF1, locked code and code above | below -1 mV, above 1 mV | -2.47, +2.49 mV | -4.37, +1.59 mV | -1.19, +2.87 mV | `tuned` |
-| Wake-up to locked and settled within 1% | 25 us | 8.93 us | | | `wake` |
-| Same code after a PD pulse and a tune cut short | 0 codes | 0 codes | | | `wake` |
-| Clock edges reaching the logic while PD is high | 0 edges | 0 | | | `wake` |
-| Power-down current, analog and logic leakage | 2 uA | | | 0.98 uA | `powerdown` |
+| Passband gain at 10 kHz | 19.5 to 20.5 dB | 19.97 dB | | | `tuned` |
+| Held ramp against VREF1 at the locked code | -1 mV at most | -2.39 mV | | | `tuned` |
+| Held ramp against VREF1 at the code above | 1 mV at least | +2.56 mV | | | `tuned` |
+| Wake-up to locked and settled within 1% | 25 us | 8.93 us | 10.76 us | 6.70 us | `wake` |
+| Code after a PD pulse and a tune cut short, against the first lock | 0 codes | 0 | 0 | 0 | `wake` |
+| Clock edges reaching the logic while PD is high | 0 edges | 0 | 0 | 0 | `wake` |
+| Power-down current, analog and logic leakage | 2 uA | | | 0.99 uA | `powerdown` |
 | Locked power | 1.2 mW | 0.79 mW | | | `power` |
 | Input-referred noise, 1 kHz to 250 kHz, at 85 C (estimate from .noise) | 40 uVrms | 27.3 uVrms | | | `noise` |
 | THD at 300 mVpp output, 20 kHz | -50 dB | | -79.7 dB | | `thd` |
 | Filter phase margin, worst loop, codes 0 and 31 | 55 deg | 73.6 deg | 77.1 deg | 71.7 deg | `stability` |
 | Reference loop phase margin | 55 deg | 76.0 deg | 78.2 deg | 72.6 deg | `stability` |
-| Bias start-up | 3 us | 0.25 us | | | `startup` |
-| Ramp current against VREF2/Rn | 0.2% | -0.026% | | | `reference` |
-| VC residual after one clock of reset | 0.5 mV | 0.004 mV | | | `reference` |
-| Master against slave bank, spread over codes | 0.3% | 0.071% | | | `bank_match` |
-| Comparator trip shift, VC floating against stiff | 0.5 mV | 0.093 mV | | | `comparator_threshold` |
+| Bias start-up | 3 us | 0.25 us | 0.41 us | 0.17 us | `startup` |
+| Ramp current against VREF2/Rn | 0.2% | -0.026% | -0.032% | -0.012% | `reference` |
+| VC residual after one clock of reset, code 31 | 0.5 mV | 0.0003 mV | 0.17 mV | 0.0005 mV | `reference` |
+| Master against slave bank, spread over codes | 0.3% | 0.071% | 0.065% | 0.128% | `bank_match` |
+| Comparator trip shift, VC floating against stiff | 0.5 mV | 0.093 mV | 0.039 mV | 0.298 mV | `comparator_threshold` |
 | Outputs unknown after reset (Icarus) | 0 | 0 | | | `logicreset` |
 
-The `segments` bench runs the ladder's AC with every resistor line as one rppd in place of its segments. At
-typical that moves the corner by +1.2% (254.08 kHz against 257.11 kHz), which is why the lines are netlisted as
-they will be drawn.
+The same run printed the held ramp at ss_cold (-4.63 mV and +1.36 mV) and at ff_hot (-0.73 mV and +3.30 mV),
+where no limit applies. The lock takes 8.9 us at typical.
+
+The `segments` bench repeats the ladder's AC with every resistor line as one rppd in place of its segments
+(`signoff sim signoff/daybreak.toml segments --corner tt`, same commit). That moves the corner by +1.2%
+(257.11 kHz against 254.08 kHz), which is why the lines are netlisted as they will be drawn. No row uses the
+bench, so `signoff run` does not run it.
 
 The filter's DC offset, the mismatch run, the real-number model and its agreement with the transistors, the
-logic's flow and the extracted core are not built yet, so none of their figures exists. Blank cells were not
-run outside CI.
+logic's flow and the extracted core are not built yet, so none of their figures exists.
 
 ## Getting started
 
