@@ -20,10 +20,11 @@ because the drawn VC wiring will differ from the estimate.
 
 With the filter's and the tuner's rppd segments equal, the first tuned runs gave 259.4 kHz at typical and
 262.2 kHz at ff_hot, which is +3.8% and +4.9% from 250 kHz with the lock itself close to its target. The
-excess comes from the op-amps' finite bandwidth and the distributed capacitance of the long rppd lines, which
-the tuner's single resistor does not see. We lengthened every filter segment by 2.1% (16.48 um against the
-tuner's 16.14 um) and scaled the input resistor with R1 to keep 20 dB. Because the error moves with the corner,
-this pre-distortion only centres it, and the spread between corners stays.
+excess comes from the op-amps' finite bandwidth and from the banks' switches and wiring, none of which the
+tuner's ramp sees. We lengthened every filter segment by 2.1% (16.48 um against the tuner's 16.14 um) and
+scaled the input resistor with R1 to keep 20 dB. The CI run at 8e4c572 then gave 254.1 kHz at typical,
+250.6 kHz at ss_cold and 256.8 kHz at ff_hot. The pre-distortion moves every corner by the same ratio, so the
+spread between corners stays.
 
 ## Length of the lock transient
 
