@@ -31,7 +31,7 @@ XMDP DUMP DUMP VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u 
 * Sized at ss_cold, where the NMOS half barely conducts at 0.6 V. Half-size dummies on VC take back
 * the channel charge of the release.
 XMRSN VC RSTP VCM VSS sg13_lv_nmos w=24u l=1u ng=6 as=8.16p ad=8.16p ps=52u pd=52u  ; long, low threshold
-XMRSP VC RSTB VCM VDD sg13_lv_pmos w=36u l=0.3u ng=6 as=12.24p ad=12.24p ps=76u pd=76u  ; 0.18 mV left after one clock, ss_cold
+XMRSP VC RSTB VCM VDD sg13_lv_pmos w=36u l=0.3u ng=6 as=12.24p ad=12.24p ps=76u pd=76u  ; 0.17 mV left after one clock, ss_cold
 XMDN VC RSTB VC VSS sg13_lv_nmos w=12u l=1u ng=3 as=4.08p ad=4.08p ps=26u pd=26u  ; dummy
 XMDPM VC RSTP VC VDD sg13_lv_pmos w=18u l=0.3u ng=3 as=6.12p ad=6.12p ps=38u pd=38u  ; dummy
 

@@ -10,7 +10,8 @@ TUNER_SEGMENT_LENGTH_UM = 16.14
 # loads put the corner 3.8 % high at typical and 4.9 % at ff_hot with equal segments (tuned runs of the
 # first cut). 2.1 % leaves typical at 254 kHz and the slow, cold corner, where mismatch is judged, at 251 kHz.
 # Same width, same orientation, so the ratio tracks over process and temperature.
-SEGMENT_LENGTH_UM = 16.48
+PREDISTORTION = 1.021
+SEGMENT_LENGTH_UM = round(TUNER_SEGMENT_LENGTH_UM * PREDISTORTION, 2)
 HALF_SEGMENT_LENGTH_UM = 7.81
 
 # Segments of each line. R1 = 12 segments = 102 k, R2 = 29 segments = 246.6 k; Rn in the tuner is 4
