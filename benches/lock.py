@@ -9,7 +9,7 @@ import measure
 
 RELEASE_S = 1.0e-6           # PD released once the supply has ramped
 LONGEST_LOCK_S = 14.0e-6     # 2 + 96 + 32 x 8 + 1 clocks at 26 MHz, with margin
-VC = "v(xmacro.xana.xcore.vc)"
+VC = "v(xmacro.xana.vc)"
 STROBE = "v(xmacro.cmp_clk)"
 
 

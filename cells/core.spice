@@ -1,5 +1,5 @@
 .subckt core VCM VREF1 VREF2 TUNE_EN RAMP_INT RAMP_RST CMP_CLK CMP_OUT MCODE0 MCODE1 MCODE2 MCODE3 MCODE4
-+ SCODE0 SCODE1 SCODE2 SCODE3 SCODE4 O1 VG1 NBIAS PBIAS VDD VSS
++ SCODE0 SCODE1 SCODE2 SCODE3 SCODE4 O1 VG1 NBIAS PBIAS VC VDD VSS
 
 * TUNER
 XTUNE VC VREF2 VCM RAMP_INT RAMP_RST TUNE_EN PBIAS VDD VSS tuner

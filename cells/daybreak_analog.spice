@@ -3,8 +3,9 @@
 
 XBIAS NBIAS PBIAS PD VDD VSS bias
 XGATE CLK PD CLK_GATED VDD VSS clock_gate
+* VC is the core's test port, left open here
 XCORE VCM VREF1 VREF2 TUNE_EN RAMP_INT RAMP_RST CMP_CLK CMP_OUT MCODE0 MCODE1 MCODE2 MCODE3 MCODE4
-+ SCODE0 SCODE1 SCODE2 SCODE3 SCODE4 O1 VG1 NBIAS PBIAS VDD VSS core
++ SCODE0 SCODE1 SCODE2 SCODE3 SCODE4 O1 VG1 NBIAS PBIAS VC VDD VSS core
 XFILT VIN VOUT O1 VG1 VCM SCODE0 SCODE1 SCODE2 SCODE3 SCODE4 NBIAS PD VDD VSS leapfrog
 
 * WIRING

@@ -36,6 +36,11 @@ def side_for(capacitance_ff):
     return (-b + (b * b - 4 * a * c) ** 0.5) / (2 * a)
 
 
+MIN_SIDE_UM = 1.14           # the kit's narrowest cap_cmim
+MIN_TRIM_FF = 1.5 * MIN_SIDE_UM**2 + 0.16 * MIN_SIDE_UM
+UNIT_FF = 60.9
+
+
 def inverters(lines, bit, drive_n, drive_p):
     lines.append(mos(f"XMI{bit}N", f"BN{bit}", f"B{bit}", "VSS", "VSS", "nmos", 0.5, 0.13, 1, "input buffer"))
     lines.append(mos(f"XMI{bit}P", f"BN{bit}", f"B{bit}", "VDD", "VDD", "pmos", 1.0, 0.13, 1, "input buffer"))
@@ -74,11 +79,16 @@ def slave_bank():
 def master_bank(parasitic_units):
     fixed = SLAVE_FIX_UNITS - MASTER_OFFSET_UNITS - parasitic_units
     whole = int(fixed)
-    trim_ff = (fixed - whole) * 60.9
+    trim_ff = (fixed - whole) * UNIT_FF
+
+    # a trim under the kit's smallest MIM takes a whole unit with it instead
+    if 0 < trim_ff < MIN_TRIM_FF:
+        whole -= 1
+        trim_ff += UNIT_FF
     lines = [".subckt master_bank VC B0 B1 B2 B3 B4 VDD VSS", "", "* FIXED PART"]
     for i in range(whole):
         lines.append(unit(f"XCF{i}", "VC", "VSS"))
-    if trim_ff > 1.0:
+    if trim_ff > 0:
         side = side_for(trim_ff)
         lines.append(f"XCT VC VSS cap_cmim w={side:.3f}u l={side:.3f}u  ; trim for the VC parasitic, "
                      f"{trim_ff:.1f} fF")
@@ -90,8 +100,9 @@ def master_bank(parasitic_units):
         width = max(0.3, 0.125 * scale)
         lines.append(mos(f"XMS{bit}", f"M{bit}", f"BP{bit}", "VSS", "VSS", "nmos", round(width, 3), 0.13, 1,
                          "grounded plate, small so an off plate adds little junction"))
+        # VC on the bottom plate, so the switched plate's parasitics stay off VC while the bit is off
         for i in range(LSB_UNITS * scale):
-            lines.append(unit(f"XC{bit}U{i}", "VC", f"M{bit}"))
+            lines.append(unit(f"XC{bit}U{i}", f"M{bit}", "VC"))
 
     lines += ["", ".ends master_bank"]
     return "\n".join(lines) + "\n"

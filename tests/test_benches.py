@@ -52,7 +52,7 @@ def test_strobe_samples_follow_each_step():
 def test_summarise_reports_the_last_two_steps():
     time, vc, strobe = strobed([0.45, 0.402, 0.397])
     table = code_table(12, time.size)
-    table.update({"time": time, "v(xmacro.xana.xcore.vc)": vc, "v(xmacro.cmp_clk)": strobe,
+    table.update({"time": time, "v(xmacro.xana.vc)": vc, "v(xmacro.cmp_clk)": strobe,
                   "v(locked)": np.where(time > 0.85e-6, VDD, 0.0)})
     result = lock.summarise(table, VDD, 0.1e-6)
     assert result.code == 12
@@ -64,7 +64,7 @@ def test_summarise_reports_the_last_two_steps():
 def test_summarise_fails_without_a_lock():
     time, vc, strobe = strobed([0.45, 0.42])
     table = code_table(3, time.size)
-    table.update({"time": time, "v(xmacro.xana.xcore.vc)": vc, "v(xmacro.cmp_clk)": strobe,
+    table.update({"time": time, "v(xmacro.xana.vc)": vc, "v(xmacro.cmp_clk)": strobe,
                   "v(locked)": np.zeros(time.size)})
     with pytest.raises(frontend.BenchError):
         lock.summarise(table, VDD, 0.1e-6)
