@@ -20,8 +20,6 @@ XM7 OUT PBIAS VDD VDD sg13_lv_pmos w=8u l=1u ng=4 as=2.72p ad=2.72p ps=18.72u pd
 * COMPENSATION
 XRZ N2 NZ VSS rppd w=0.5u l=9.3u b=0 m=1           $ 5 k, about 1/gm of M6
 XCC NZ OUT cap_cmim w=36u l=36u                    $ 1.95 pF
-XCW1 N2 VSS cparasitic c=10f
-XCW2 OUT VSS cparasitic c=10f
 
 * POWER-DOWN CLAMPS
 XMS1 N1 PDI VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -35,7 +35,4 @@ XMRSP VC RSTB VCM VDD sg13_lv_pmos w=36u l=0.3u ng=6 as=12.24p ad=12.24p ps=76u 
 XMDN VC RSTB VC VSS sg13_lv_nmos w=12u l=1u ng=3 as=4.08p ad=4.08p ps=26u pd=26u  ; dummy
 XMDPM VC RSTP VC VDD sg13_lv_pmos w=18u l=0.3u ng=3 as=6.12p ad=6.12p ps=38u pd=38u  ; dummy
 
-* WIRING
-XWVC VC VSS cparasitic c=30f
-XWG GATE VSS cparasitic c=10f
 .ends tuner

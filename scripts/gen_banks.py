@@ -72,7 +72,7 @@ def slave_bank():
         for i in range(LSB_UNITS * scale):
             lines.append(unit(f"XC{bit}U{i}", f"P{bit}", "OUT"))
 
-    lines += ["", "* WIRING", "XWO OUT VSS cparasitic c=40f", "XWG VG VSS cparasitic c=40f", ".ends cap_bank"]
+    lines += ["", ".ends cap_bank"]
     return "\n".join(lines) + "\n"
 
 
@@ -89,7 +89,8 @@ def master_bank(parasitic_units):
     for i in range(whole):
         lines.append(unit(f"XCF{i}", "VC", "VSS"))
     if trim_ff > 0:
-        side = side_for(trim_ff)
+        # on the 5 nm drawing grid, which the kit's DRC deck requires of the MIM
+        side = round(side_for(trim_ff) / 0.005) * 0.005
         lines.append(f"XCT VC VSS cap_cmim w={side:.3f}u l={side:.3f}u  ; trim for the VC parasitic, "
                      f"{trim_ff:.1f} fF")
 

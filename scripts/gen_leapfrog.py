@@ -77,6 +77,10 @@ def netlist(lumped=False):
     lines += ["", "* SLAVE BANKS"]
     for instance, output, ground in BANKS:
         lines.append(f"{instance} {output} {ground} VCM SCODE0 SCODE1 SCODE2 SCODE3 SCODE4 VDD VSS cap_bank")
+    lines += ["", "* BANK WIRING", "* The bank cell carries no wire load, since int1's bank is drawn in the core"]
+    for instance, output, ground in BANKS:
+        lines.append(f"XW{instance}O {output} VSS cparasitic c=40f")
+        lines.append(f"XW{instance}G {ground} VSS cparasitic c=40f")
 
     for instance, kind, start, end in RESISTORS:
         lines += ["", f"* {instance}"]

@@ -1,0 +1,528 @@
+#!/usr/bin/env python3
+"""Draws the core (tuner, comparator, master bank and int1's slave bank) on the kit's PCells."""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/klayout/python"
+sys.path[0:0] = [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "v1": (19, 0), "m2": (10, 0),
+    "v2": (29, 0), "m3": (30, 0), "v3": (49, 0), "m4": (50, 0), "v4": (66, 0), "m5": (67, 0),
+    "tv1": (125, 0), "tm1": (126, 0), "tv2": (133, 0), "tm2": (134, 0), "nwell": (31, 0),
+    "m3pin": (30, 2),
+}
+METALS = ["m1", "m2", "m3", "m4", "m5"]
+VIAS = ["v1", "v2", "v3", "v4"]
+
+CELLS = ["core", "tuner", "opamp_ref", "comparator", "master_bank", "cap_bank"]
+
+# ARRAY PITCHES
+UNIT = 6.32                  # 60.9 fF sub-unit
+PITCH_X = 10.0               # 3.7 um between top plates
+PITCH_Y = 17.4
+CENTRE_WIDTH = 22.0          # TopMetal2 spines and the master switches between the halves
+ISLAND_HEIGHT = 14.0
+SPINE_PITCH = 4.0            # TopMetal2, 2 um wide
+
+# TRANSISTOR ROWS
+ROW_WIDTH = 170.0
+TRACK = 0.6
+TAP_EVERY = 12.0
+
+
+# NETLIST
+
+class Device:
+    def __init__(self, name, model, nets, params):
+        self.name, self.model, self.nets, self.params = name, model, nets, params
+
+    def um(self, key):
+        value = self.params[key].lower()
+        scale = {"u": 1.0, "n": 1e-3}.get(value[-1])
+        return float(value[:-1]) * scale if scale else float(value) * 1e6
+
+
+def read_cells():
+    cells = {}
+    for name in CELLS:
+        text = (ROOT / "cells" / f"{name}.spice").read_text()
+        lines = []
+        for raw in text.splitlines():
+            line = re.split(r"[;$]", raw)[0].rstrip()
+            if not line.strip() or line.lstrip().startswith("*"):
+                continue
+            if line.lstrip().startswith("+"):
+                lines[-1] += " " + line.lstrip()[1:]
+            else:
+                lines.append(line.strip())
+        current = None
+        for line in lines:
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                current = words[1]
+                cells[current] = (words[2:], [])
+            elif words[0].lower() == ".ends":
+                current = None
+            elif current:
+                cells[current][1].append(words)
+    return cells
+
+
+def flatten(cells, name, prefix, mapping, devices):
+    for words in cells[name][1]:
+        params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+        plain = [w for w in words[1:] if "=" not in w]
+        model, nets = plain[-1], [mapping.get(n, prefix + n) for n in plain[:-1]]
+        if model in cells:
+            flatten(cells, model, f"{prefix}{words[0]}/", dict(zip(cells[model][0], nets)), devices)
+        elif model != "cparasitic":
+            devices.append(Device(prefix + words[0], model, nets, params))
+
+
+# DRAWING PRIMITIVES
+
+class Canvas:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("core")
+        self.variants = {}
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*LAYERS[layer])
+        self.top.shapes(index).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def square(self, layer, x, y, side):
+        self.box(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+    def pcell(self, name, params, x, y):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.variants:
+            self.variants[key] = self.layout.create_cell(name, "SG13_dev", params)
+        cell = self.variants[key]
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+        return cell
+
+    def shapes_of(self, cell, layer):
+        index = self.layout.layer(*LAYERS[layer])
+        return sorted((b.to_dtype(self.layout.dbu) for b in
+                       (p.bbox() for p in db.Region(cell.begin_shapes_rec(index)).each())),
+                      key=lambda b: (b.left, b.bottom))
+
+    def stack(self, x, y, low, high):
+        # pads of 0.4 um keep Metal2 to Metal5 above their minimum area
+        for metal in range(low, high + 1):
+            self.square(METALS[metal - 1], x, y, 0.4)
+        for via in range(low, high):
+            self.square(VIAS[via - 1], x, y, 0.19)
+
+    def label(self, net, x, y):
+        self.box("m3pin", x - 0.1, y - 0.3, x + 0.1, y + 0.3)
+        self.top.shapes(self.layout.layer(*LAYERS["m3pin"])).insert(db.DText(net, db.DTrans(x, y)))
+
+
+# COMMON-CENTROID ARRAY
+
+def array_plan():
+    """Rows 0 to 13 hold the banks, mirrored about the centre column and the middle channel."""
+    master_slots = lambda row: [s for s in range(16) if (s % 2 == row % 2) == (s < 8)]
+    order = lambda slots: sorted(slots, key=lambda s: abs(s - 7.5))
+    pairs = [
+        ("M4", 8, "P4", 8), ("M4", 8, "P4", 8), ("M3", 8, "P3", 8), ("M2", 4, "P2", 4),
+        ("M1", 2, "P1", 2), ("M0", 1, "P0", 1), (None, 0, None, 0),
+    ]
+    plan = {}
+    for distance, (mnet, mcount, snet, scount) in enumerate(pairs):
+        for row in (6 - distance, 7 + distance):
+            masters = order(master_slots(row))
+            slaves = order([s for s in range(16) if s not in master_slots(row)])
+            if mcount == 1:
+                # the two bit-0 units sit point-symmetric, one in each half
+                side = (lambda s: s < 8) if row < 7 else (lambda s: s >= 8)
+                masters = [s for s in masters if side(s)] + [s for s in masters if not side(s)]
+                slaves = [s for s in slaves if side(s)] + [s for s in slaves if not side(s)]
+            for i, slot in enumerate(masters):
+                plan[row, slot] = ("master", mnet if i < mcount else "fixed")
+            for i, slot in enumerate(slaves):
+                plan[row, slot] = ("slave", snet if i < scount else "fixed")
+
+    # outer row pair: 7 fixed units and the trim, 15 fixed slave units, dummies outside
+    for row in (0, 13):
+        masters = order(master_slots(row))
+        slaves = order([s for s in range(16) if s not in master_slots(row)])
+        for i, slot in enumerate(masters):
+            kind = "fixed" if i < 4 else "dummy"
+            if row == 0 and i == 3:
+                kind = "trim"
+            plan[row, slot] = ("master", kind)
+        for i, slot in enumerate(slaves):
+            plan[row, slot] = ("slave", "dummy" if row == 0 and i == 7 else "fixed")
+    return plan
+
+
+def draw_array(canvas, devices, x0, y0):
+    """The banks' sub-units with their wiring; returns where the lower-metal nets leave the array."""
+    pools = {}
+    for dev in devices:
+        if dev.model != "cap_cmim" or not dev.name.startswith(("XMAST/", "XB1/")):
+            continue
+        bank = "master" if dev.name.startswith("XMAST/") else "slave"
+        match = re.match(r".*/XC(\d)U\d+$", dev.name)
+        kind = ("M" if bank == "master" else "P") + match.group(1) if match else (
+            "trim" if dev.name.endswith("/XCT") else "fixed")
+        pools.setdefault((bank, kind), []).append(dev)
+    plan = array_plan()
+
+    def slot_x(slot):
+        return x0 + (slot + 1) * PITCH_X + (CENTRE_WIDTH if slot >= 8 else 0.0)
+
+    def row_y(row):
+        return y0 + (row + 1) * PITCH_Y + (ISLAND_HEIGHT if row >= 7 else 0.0)
+
+    def track_y(row, index):
+        return row_y(row) - 1.5 - 1.2 * (3 - index)
+
+    centre = (slot_x(7) + UNIT + slot_x(8)) / 2
+    left_end, right_start = slot_x(7) + UNIT + 0.8, slot_x(8) - 0.8
+    straps = {"O1": 0.2, "VSS": 2.86, "VC": 5.52}     # Metal4 under each row, 0.6 um wide
+
+    # UNITS, DUMMY RING INCLUDED
+    placed = []
+    for row in range(-1, 15):
+        for slot in range(-1, 17):
+            bank, kind = plan.get((row, slot), ("ring", "dummy"))
+            if kind == "dummy":
+                top, bottom, side = "VSS", "VSS", UNIT
+            else:
+                dev = pools[bank, kind].pop()
+                (top, bottom), side = dev.nets, dev.um("w")
+            offset = (UNIT - side) / 2
+            canvas.pcell("cmim", {"w": f"{side:.3f}u", "l": f"{side:.3f}u"},
+                         slot_x(slot) + offset, row_y(row) + offset)
+            placed.append((row, slot, top, bottom, side))
+    leftover = [d.name for pool in pools.values() for d in pool]
+    if leftover:
+        raise SystemExit(f"units left out of the array: {leftover}")
+
+    # PLATES
+    lower = {}        # (net, side) -> y of Metal4 lines that end on that side's spine
+    tracks = {}       # (row, side) -> {net: index}
+    switched = {}     # row -> {net: (xmin, xmax)}
+    for row, slot, top, bottom, side in placed:
+        x, y = slot_x(slot), row_y(row)
+        middle = x + UNIT / 2
+        half = "left" if slot < 8 else "right"
+
+        strap = y + straps[bottom] + 0.3
+        lower.setdefault((bottom, half), set()).add(strap)
+        for k in range(6):
+            canvas.square("v4", middle - 1.25 + k * 0.5, strap, 0.19)
+
+        if top.startswith("XMAST/M"):
+            canvas.box("tm1", middle - 1.0, y + UNIT - 1.0, middle + 1.0, y + UNIT + 3.68)
+            lo, hi = switched.setdefault(row, {}).get(top, (middle, middle))
+            switched[row][top] = (min(lo, middle), max(hi, middle))
+        else:
+            names = tracks.setdefault((row, half), {})
+            names.setdefault(top, len(names))
+            ty = track_y(row, names[top])
+            lower.setdefault((top, half), set()).add(ty)
+            # the kit draws a small MIM's TopMetal1 under the minimum width, so the stub covers it
+            canvas.box("tm1", middle - 0.9, y + UNIT / 2 + 0.63, middle + 0.9, ty - 0.63)
+            canvas.square("tv1", middle, ty, 0.42)
+            canvas.square("m5", middle, ty, 1.0)
+            for dx in (-0.21, 0.21):
+                canvas.square("v4", middle + dx, ty, 0.19)
+    if any(len(names) > 4 for names in tracks.values()):
+        raise SystemExit("more than four top-plate nets in one half-row")
+
+    # LOWER METALS TO THE SIDE SPINES
+    nets = sorted({net for net, _ in lower})
+    side_x = {net: {"left": x0 - 1.5 - i * 1.0, "right": slot_x(16) + UNIT + 1.5 + i * 1.0}
+              for i, net in enumerate(nets)}
+    for (net, half), ys in lower.items():
+        for y in ys:
+            width = 0.6
+            if half == "left":
+                canvas.box("m4", side_x[net]["left"] - 0.3, y - width / 2, left_end, y + width / 2)
+            else:
+                canvas.box("m4", right_start, y - width / 2, side_x[net]["right"] + 0.3, y + width / 2)
+
+    # SWITCHED PLATES: TopMetal1 above each row, TopMetal2 spines in the centre column
+    bits = sorted({net for nets_ in switched.values() for net in nets_})
+    spine_x = {net: centre + (i - (len(bits) - 1) / 2) * SPINE_PITCH for i, net in enumerate(bits)}
+    spine_y = {net: [] for net in bits}
+    for row, row_nets in switched.items():
+        y = row_y(row) + UNIT + 1.68
+        for net, (lo, hi) in row_nets.items():
+            lo, hi = min(lo, spine_x[net]), max(hi, spine_x[net])
+            canvas.box("tm1", lo - 1.0, y, hi + 1.0, y + 2.0)
+            canvas.square("tv2", spine_x[net], y + 1.0, 0.9)
+            spine_y[net].append(y + 1.0)
+
+    # MASTER SWITCHES under their spines, in the middle channel
+    island_y = row_y(6) + UNIT + 1.68 + 2.0 + 2.0
+    down = {}         # net -> [(x, y) where its Metal3 line starts, going down]
+    for net in bits:
+        dev = next(d for d in devices if d.name == "XMAST/XMS" + net[-1])
+        x = spine_x[net]
+        canvas.pcell("ptap1", {"w": "1u", "l": "1u"}, x - 0.5, island_y)
+        canvas.stack(x, island_y + 0.5, 1, 3)
+        down.setdefault("VSS", []).append((x, island_y + 0.5))
+        points = draw_mos(canvas, dev, 1, x - 0.8, island_y + 3.0)
+        dx, dy = points["D"]
+        canvas.stack(dx, dy, 3, 5)
+        canvas.box("m5", dx - 0.4, dy - 0.4, dx + 0.4, dy + 0.4)
+        canvas.square("tv1", dx, dy, 0.42)
+        canvas.box("tm1", min(dx, x) - 1.0, dy - 1.0, max(dx, x) + 1.0, dy + 1.0)
+        canvas.square("tv2", x, dy, 0.9)
+        spine_y[net].append(dy)
+        down.setdefault(dev.nets[1], []).append(points["G"])
+        down.setdefault(dev.nets[2], []).append(points["S"])
+    for net, ys in spine_y.items():
+        canvas.box("tm2", spine_x[net] - 1.0, min(ys) - 1.0, spine_x[net] + 1.0, max(ys) + 1.0)
+
+    return {"lower": lower, "side_x": side_x, "down": down,
+            "left": x0 - 1.5 - len(nets) * 1.0, "right": slot_x(16) + UNIT + 1.5 + len(nets) * 1.0,
+            "bottom": track_y(-1, 0) - 1.0}
+
+
+# DEVICES IN ROWS
+
+def draw_mos(canvas, dev, fingers, x, y):
+    """One finger at x, y (active's lower left); returns the terminal points on Metal3."""
+    width, length = dev.um("w") / fingers, dev.um("l")
+    kind = "nmos" if dev.model.endswith("nmos") else "pmos"
+    cell = canvas.pcell(kind, {"w": f"{width:g}u", "l": f"{length:g}u", "ng": 1}, x, y)
+    stripes = [b for b in canvas.shapes_of(cell, "m1")]
+    source_x, drain_x = stripes[0].center().x + x, stripes[-1].center().x + x
+    gate_left, gate_right = x + 0.34, x + 0.34 + length
+
+    # gate contact below the active, to the left
+    canvas.box("poly", gate_left, y - 0.85, gate_right, y - 0.18)
+    canvas.box("poly", x - 0.7, y - 0.85, gate_right, y - 0.65)
+    canvas.square("poly", x - 0.5, y - 0.75, 0.4)
+    canvas.square("cont", x - 0.5, y - 0.75, 0.16)
+    canvas.stack(x - 0.5, y - 0.75, 1, 3)
+
+    # source and drain pads above the active, staggered
+    source_pad = (source_x - 0.05, y + width + 0.35)
+    drain_pad = (drain_x + 0.05, y + width + 1.0)
+    canvas.box("m1", source_x - 0.08, y + width - 0.2, source_x + 0.08, source_pad[1])
+    canvas.box("m1", drain_x - 0.08, y + width - 0.2, drain_x + 0.08, drain_pad[1])
+    canvas.stack(*source_pad, 1, 3)
+    canvas.stack(*drain_pad, 1, 3)
+    return {"G": (x - 0.5, y - 0.75), "S": source_pad, "D": drain_pad,
+            "width": gate_right - x + 0.34, "height": width}
+
+
+def row_items(devices):
+    """Fingers, resistors and the compensation cap, in netlist order, pairs in common centroid."""
+    pairs = {"XTUNE/XOPR/XM1": "XTUNE/XOPR/XM2", "XCMP/XMP1": "XCMP/XMP2"}
+    partners = set(pairs.values())
+    mos, resistors = [], []
+    by_name = {d.name: d for d in devices}
+    for dev in devices:
+        if dev.name.startswith("XMAST/XMS") or dev.name in partners:
+            continue
+        if dev.model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            fingers = int(dev.params.get("ng", "1"))
+            if dev.name in pairs:
+                other = by_name[pairs[dev.name]]
+                pattern = "ABBA" * (fingers // 2)
+                group = [(dev if p == "A" else other, fingers) for p in pattern]
+                mos.append(group)
+            else:
+                mos.append([(dev, fingers)] * fingers)
+        elif dev.model == "rppd" or (dev.model == "cap_cmim" and not dev.name.startswith(("XMAST/", "XB1/"))):
+            resistors.append(dev)
+    return mos, resistors
+
+
+def pack(groups, width):
+    rows, current, used = [], [], 0.0
+    for group in groups:
+        size = sum(dev.um("l") + 2.7 for dev, _ in group) * 1.2
+        if current and used + size > width:
+            rows.append(current)
+            current, used = [], 0.0
+        current.append(group)
+        used += size
+    if current:
+        rows.append(current)
+    return rows
+
+
+def draw_rows(canvas, devices, x0, y_top):
+    """Rows from y_top downwards; each row's channel lies above it. Returns channel terminals."""
+    mos, resistors = row_items(devices)
+    nmos = [g for g in mos if g[0][0].model.endswith("nmos")]
+    pmos = [g for g in mos if g[0][0].model.endswith("pmos")]
+    rows = [("p", r) for r in pack(pmos, ROW_WIDTH)] + [("n", r) for r in pack(nmos, ROW_WIDTH)]
+    rows.append(("r", resistors))
+    channels = []
+    y = y_top
+    for kind, items in rows:
+        terminals = []
+        if kind == "r":
+            height = max(d.um("l") if d.model == "rppd" else d.um("w") + 2.4 for d in items)
+        else:
+            height = max(dev.um("w") / fingers for group in items for dev, fingers in group)
+        members = items if kind == "r" else [dev for group in items for dev, _ in group]
+        nets_here = {net for dev in members for net in dev.nets[:3 if kind != "r" else 2]}
+        channel_height = 1.0 + TRACK * (len(nets_here) + 2)
+        base = y - channel_height - height - 2.0
+        x = x0
+        since_tap = TAP_EVERY
+        if kind == "r":
+            for dev in items:
+                if dev.model == "rppd":
+                    w, l = dev.um("w"), dev.um("l")
+                    canvas.pcell("rppd", {"w": f"{w:g}u", "l": f"{l:g}u", "b": 0}, x, base)
+                    top_y, bottom_y = base + l + 0.28, base - 0.28
+                    canvas.stack(x + w / 2, top_y, 1, 3)
+                    canvas.stack(x + w / 2, bottom_y, 1, 2)
+                    canvas.box("m2", x + w / 2, bottom_y - 0.2, x + w + 1.0, bottom_y + 0.2)
+                    canvas.stack(x + w + 0.8, bottom_y, 2, 3)
+                    terminals += [(dev.nets[0], x + w / 2, top_y), (dev.nets[1], x + w + 0.8, bottom_y)]
+                    x += w + 2.0
+                else:
+                    side = dev.um("w")
+                    cx = x + 0.6 + side / 2
+                    cap_y = base
+                    canvas.pcell("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, x + 0.6, cap_y)
+                    top_edge = cap_y + side
+                    canvas.box("tm1", cx - 1.0, top_edge - 1.0, cx + 1.0, top_edge + 1.75)
+                    canvas.square("tv1", cx, top_edge + 1.1, 0.42)
+                    canvas.box("m5", cx - 0.5, top_edge + 0.6 + 0.3, cx + 0.5, top_edge + 1.6)
+                    canvas.stack(cx, top_edge + 1.1, 3, 5)
+                    canvas.stack(x + 0.4, top_edge + 0.2, 3, 5)
+                    terminals += [(dev.nets[0], cx, top_edge + 1.1), (dev.nets[1], x + 0.4, top_edge + 0.2)]
+                    x += side + 3.0
+        else:
+            for group in items:
+                for dev, fingers in group:
+                    if since_tap >= TAP_EVERY:
+                        tap = "ptap1" if kind == "n" else "ntap1"
+                        canvas.pcell(tap, {"w": "1u", "l": "1u"}, x, base)
+                        canvas.stack(x + 0.5, base + 0.5, 1, 3)
+                        terminals.append(("VSS" if kind == "n" else "VDD", x + 0.5, base + 0.5))
+                        x += 2.4
+                        since_tap = 0.0
+                    x += 0.9
+                    points = draw_mos(canvas, dev, fingers, x, base)
+                    drain, gate, source, _ = dev.nets
+                    terminals += [(gate, *points["G"]), (source, *points["S"]), (drain, *points["D"])]
+                    step = points["width"] + 1.1
+                    x += step
+                    since_tap += step + 0.9
+            tap = "ptap1" if kind == "n" else "ntap1"
+            canvas.pcell(tap, {"w": "1u", "l": "1u"}, x, base)
+            canvas.stack(x + 0.5, base + 0.5, 1, 3)
+            terminals.append(("VSS" if kind == "n" else "VDD", x + 0.5, base + 0.5))
+            x += 1.5
+            if kind == "p":
+                canvas.box("nwell", x0 - 0.5, base - 1.3, x + 0.5, base + height + 1.5)
+        top_of_row = base + height + 1.6 if kind != "r" else base + height + 2.4
+        channels.append({"terminals": terminals, "base": top_of_row + 0.6, "right": x})
+        y = base - 2.0
+    return channels
+
+
+# ROUTING
+
+def route(canvas, channels, array, bus_top, spine_x0, ports):
+    """A track per net in each channel; nets that leave a channel meet on Metal3 spines at the right."""
+    count = {}
+    for channel in channels:
+        for net in {t[0] for t in channel["terminals"]}:
+            count[net] = count.get(net, 0) + 1
+    bus_nets = bus_order(array)
+    global_nets = sorted({n for n, c in count.items() if c > 1} | set(bus_nets) | set(ports))
+    spine_x = {net: spine_x0 + i * TRACK for i, net in enumerate(global_nets)}
+    reach = {net: [] for net in global_nets}
+
+    # BUS UNDER THE ARRAY
+    for i, net in enumerate(bus_nets):
+        y = bus_top - 0.5 - i * TRACK
+        xs = [array["side_x"][net]["left"]] if net in array["side_x"] else []
+        xs += [x for x, _ in array["down"].get(net, [])]
+        canvas.box("m4", min(xs) - 0.15, y - 0.15, spine_x[net] + 0.15, y + 0.15)
+        canvas.square("v3", spine_x[net], y, 0.19)
+        reach[net].append(y)
+        for half in ("left", "right"):
+            ys = sorted(array["lower"].get((net, half), []))
+            if ys:
+                x = array["side_x"][net][half]
+                canvas.box("m3", x - 0.15, y - 0.15, x + 0.15, ys[-1] + 0.15)
+                for strap in [y] + ys:
+                    canvas.square("v3", x, strap, 0.19)
+        for x, top in array["down"].get(net, []):
+            canvas.box("m3", x - 0.1, y - 0.15, x + 0.1, top)
+            canvas.square("v3", x, y, 0.19)
+
+    # CHANNELS
+    for channel in channels:
+        terminals = channel["terminals"]
+        nets = sorted({t[0] for t in terminals}, key=lambda n: min(t[1] for t in terminals if t[0] == n))
+        track = {net: channel["base"] + 0.5 + i * TRACK for i, net in enumerate(nets)}
+        for net, x, y in terminals:
+            canvas.box("m3", x - 0.1, y, x + 0.1, track[net] + 0.15)
+            canvas.square("v3", x, track[net], 0.19)
+        for net in nets:
+            xs = [t[1] for t in terminals if t[0] == net]
+            end = spine_x.get(net, max(xs))
+            canvas.box("m4", min(xs) - 0.15, track[net] - 0.15, end + 0.15, track[net] + 0.15)
+            if net in spine_x:
+                canvas.square("v3", end, track[net], 0.19)
+                reach[net].append(track[net])
+
+    # SPINES AND PORT LABELS
+    for net in global_nets:
+        ys = reach[net] or [bus_top]
+        x = spine_x[net]
+        canvas.box("m3", x - 0.1, min(ys) - 0.15, x + 0.1, max(ys) + 1.0)
+        if net in ports:
+            canvas.label(net, x, max(ys) + 0.6)
+
+
+def bus_order(array):
+    return sorted({net for net, _ in array["lower"]} | set(array["down"]))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "core.gds"))
+    args = parser.parse_args()
+    if not KIT.is_dir():
+        raise SystemExit(f"no KLayout library of the kit at {KIT}")
+
+    cells = read_cells()
+    ports = cells["core"][0]
+    devices = []
+    flatten(cells, "core", "", {p: p for p in ports}, devices)
+
+    canvas = Canvas()
+    array = draw_array(canvas, devices, 12.0, 0.0)
+    bus_top = array["bottom"] - 1.0
+    rows_top = bus_top - 1.0 - TRACK * (len(bus_order(array)) + 1)
+    channels = draw_rows(canvas, devices, 0.0, rows_top)
+    spine_x0 = max(array["right"], max(c["right"] for c in channels)) + 3.0
+    route(canvas, channels, array, bus_top, spine_x0, ports)
+
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    canvas.layout.write(str(out))
+
+
+if __name__ == "__main__":
+    main()
