@@ -29,9 +29,10 @@ CELLS = ["core", "tuner", "opamp_ref", "comparator", "master_bank", "cap_bank"]
 UNIT = 6.32                  # 60.9 fF sub-unit
 PITCH_X = 10.0               # 3.7 um between top plates
 PITCH_Y = 17.4
-CENTRE_WIDTH = 22.0          # TopMetal2 spines and the master switches between the halves
+CENTRE_WIDTH = 48.0          # TopMetal2 spines, 8 um apart, and the master switches between the halves
 ISLAND_HEIGHT = 14.0
-SPINE_PITCH = 4.0            # TopMetal2, 2 um wide
+SPINE_PITCH = 10.0           # TopMetal2, 2 um wide
+SHIELD = {"0": 3.17, "1": 3.33, "2": 3.17, "3": 2.66, "4": 2.87}
 
 # TRANSISTOR ROWS
 ROW_WIDTH = 170.0
@@ -137,8 +138,8 @@ def array_plan():
     master_slots = lambda row: [s for s in range(16) if (s % 2 == row % 2) == (s < 8)]
     order = lambda slots: sorted(slots, key=lambda s: abs(s - 7.5))
     pairs = [
-        ("M4", 8, "P4", 8), ("M4", 8, "P4", 8), ("M3", 8, "P3", 8), ("M2", 4, "P2", 4),
-        ("M1", 2, "P1", 2), ("M0", 1, "P0", 1), (None, 0, None, 0),
+        ("M0", 1, "P0", 1), ("M1", 2, "P1", 2), ("M2", 4, "P2", 4), ("M3", 8, "P3", 8),
+        ("M4", 8, "P4", 8), ("M4", 8, "P4", 8), (None, 0, None, 0),
     ]
     plan = {}
     for distance, (mnet, mcount, snet, scount) in enumerate(pairs):
@@ -229,6 +230,7 @@ def draw_array(canvas, devices, x0, y0):
 
         if top.startswith("XMAST/M"):
             canvas.box("tm1", middle - 1.0, y + UNIT - 1.0, middle + 1.0, y + UNIT + 3.68)
+            canvas.box("m5", middle - 1.0, y + UNIT, middle + 1.0, y + UNIT + 2.68)
             lo, hi = switched.setdefault(row, {}).get(top, (middle, middle))
             switched[row][top] = (min(lo, middle), max(hi, middle))
         else:
@@ -266,12 +268,16 @@ def draw_array(canvas, devices, x0, y0):
         for net, (lo, hi) in row_nets.items():
             lo, hi = min(lo, spine_x[net]), max(hi, spine_x[net])
             canvas.box("tm1", lo - 1.0, y, hi + 1.0, y + 2.0)
+            # VC shield under the track, joined to the units' bottom plates
+            half = SHIELD[net[-1]] / 2
+            canvas.box("m5", lo - 2.0, y + 1.0 - half, hi + 2.0, y + 1.0 + half)
             canvas.square("tv2", spine_x[net], y + 1.0, 0.9)
             spine_y[net].append(y + 1.0)
 
     # MASTER SWITCHES under their spines, in the middle channel
     island_y = row_y(6) + UNIT + 1.68 + 2.0 + 2.0
     down = {}         # net -> [(x, y) where its Metal3 line starts, going down]
+    island = {}
     for net in bits:
         dev = next(d for d in devices if d.name == "XMAST/XMS" + net[-1])
         x = spine_x[net]
@@ -286,10 +292,17 @@ def draw_array(canvas, devices, x0, y0):
         canvas.box("tm1", min(dx, x) - 1.0, dy - 1.0, max(dx, x) + 1.0, dy + 1.0)
         canvas.square("tv2", x, dy, 0.9)
         spine_y[net].append(dy)
+        island[net] = dy
         down.setdefault(dev.nets[1], []).append(points["G"])
         down.setdefault(dev.nets[2], []).append(points["S"])
     for net, ys in spine_y.items():
-        canvas.box("tm2", spine_x[net] - 1.0, min(ys) - 1.0, spine_x[net] + 1.0, max(ys) + 1.0)
+        x = spine_x[net]
+        canvas.box("tm2", x - 1.0, min(ys) - 1.0, x + 1.0, max(ys) + 1.0)
+
+        # VC shield under the spine, open around the switch's drain
+        drain_y = island[net]
+        canvas.box("m5", x - 2.0, min(ys) - 1.0, x + 2.0, drain_y - 1.0)
+        canvas.box("m5", x - 2.0, drain_y + 1.0, x + 2.0, max(ys) + 1.0)
 
     return {"lower": lower, "side_x": side_x, "down": down,
             "left": x0 - 1.5 - len(nets) * 1.0, "right": slot_x(16) + UNIT + 1.5 + len(nets) * 1.0,
