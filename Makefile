@@ -1,7 +1,8 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/daybreak.toml
 
-.PHONY: all deps build cosim synth netlists test lock signoff clean
+.PHONY: all deps build cosim synth netlists gds test lock signoff clean
 
 all: build
 
@@ -9,7 +10,7 @@ all: build
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
 
-build: cosim synth
+build: cosim synth gds
 
 netlists:
 	$(PYTHON) scripts/gen_banks.py
@@ -20,6 +21,11 @@ cosim:
 
 synth:
 	bash scripts/synth_logic.sh
+
+# the drawn core, then the kit's rules that its KLayout deck checks only in part
+gds:
+	$(PYTHON_EXE) scripts/draw_core.py
+	$(PYTHON_EXE) scripts/kit_rules.py build/gds/core.gds
 
 # one wake-up and lock at typical; prints the locked code and the tuned corner
 lock: deps build
