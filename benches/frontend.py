@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-PARENTS = ["tuner", "core", "leapfrog", "daybreak_analog", "daybreak_logic", "daybreak"]
+PARENTS = ["leapfrog", "daybreak_analog", "daybreak_logic", "daybreak"]
 
 VCM = 0.600
 VREF1 = 0.400

@@ -9,8 +9,11 @@ import measure
 
 # (subcircuit, instance, path of the instance's subcircuit in the deck)
 FILTER = [("leapfrog", name, "xdut.xfilt.") for name in ("XI1", "XI2", "XI3", "XI4", "XIA", "XIB")]
-REFERENCE = ("tuner", "XOPR", "xdut.xcore.xtune.")
 CODES = [0, 31]
+
+# reference loop in the extracted core: opamp_ref drives M1's gate fingers
+GATE, DRAIN, SOURCE = "xtune_gate", "xtune_drain", "xtune_src"
+REFERENCE_PROBE = "pref"
 
 
 def probed(text, instance, probe):
@@ -26,18 +29,40 @@ def probed(text, instance, probe):
     return text[:match.start()] + "\n".join(lines) + text[match.end():]
 
 
+def probed_gate(text, probe):
+    """The extracted core with a Tian probe between opamp_ref's output net and M1's gate fingers."""
+    start = text.lower().find(".subckt core ")
+    end = text.lower().find(".ends", start)
+    if start < 0 or end < 0:
+        raise frontend.BenchError("no core subcircuit in the netlist")
+    lines = text[start:end].splitlines()
+    fingers = 0
+    for number, line in enumerate(lines):
+        nets = line.split()
+        if (len(nets) > 4 and nets[0][0] in "xXmM" and nets[2] == GATE
+                and {nets[1], nets[3]} == {DRAIN, SOURCE}):
+            nets[2] = f"{probe}_load"
+            lines[number] = " ".join(nets)
+            fingers += 1
+    if not fingers:
+        raise frontend.BenchError(f"no device with its gate on {GATE} between {DRAIN} and {SOURCE}")
+    lines += [f"V{probe} {GATE} {probe}_load dc 0 ac 0", f"I{probe} 0 {GATE} dc 0 ac 0"]
+    return text[:start] + "\n".join(lines) + "\n" + text[end:]
+
+
 def probe_name(instance):
     return f"p{instance.lower()}"
 
 
 def cells_text():
     texts = {name: (frontend.ROOT / "cells" / f"{name}.spice").read_text() for name in frontend.PARENTS[:-2]}
-    for subckt, instance, _ in FILTER + [REFERENCE]:
+    for subckt, instance, _ in FILTER:
         texts[subckt] = probed(texts[subckt], instance, probe_name(instance))
     return "\n".join(texts.values())
 
 
-def measure_lines(path, probe, tag):
+def measure_lines(path, probe, tag, node=None):
+    node = node or f"{probe}_net"
     return [
         f"alter v.{path}v{probe} acmag = 1",
         "ac dec 40 1k 500meg",
@@ -46,9 +71,9 @@ def measure_lines(path, probe, tag):
         f"alter i.{path}i{probe} acmag = 1",
         "ac dec 40 1k 500meg",
         f"alter i.{path}i{probe} acmag = 0",
-        f"let vv = {{$voltage}}.v({path}{probe}_net)",
+        f"let vv = {{$voltage}}.v({path}{node})",
         f"let iv = {{$voltage}}.i(v.{path}v{probe})",
-        f"let vi = v({path}{probe}_net)",
+        f"let vi = v({path}{node})",
         f"let ii = i(v.{path}v{probe})",
         "let d = 2 * (iv * vi - vv * ii) + vv + ii",
         "let loop = d / (1 - d)",
@@ -66,10 +91,12 @@ def deck(corner):
             control.append(f"alter vscode{bit} dc = {vdd if (code >> bit) & 1 else 0}")
         for _, instance, path in FILTER:
             control += measure_lines(path, probe_name(instance), f"{instance.lower()}_{code}")
-    control += measure_lines(REFERENCE[2], probe_name(REFERENCE[1]), "reference")
+    control += measure_lines("xdut.xcore.", REFERENCE_PROBE, "reference", node=GATE)
+    netlist = corner.folder / "probed_netlist.spice"
+    netlist.write_text(probed_gate(corner.netlist.read_text(), REFERENCE_PROBE))
     return "\n".join([
         f"daybreak loop gains at {corner.name}",
-        f".include {corner.header}", f".include {corner.netlist}", cells_text(),
+        f".include {corner.header}", f".include {netlist}", cells_text(),
         f"Vdd vdd 0 {vdd}",
         frontend.references(), frontend.half_bridge("dc 0"), frontend.adc_load(), held,
         *control, ".endc", ".end",

@@ -120,6 +120,35 @@ def test_probe_of_a_missing_instance_fails():
         stability.probed("XI1 O1 VCM VG1 opamp\n", "XI9", "pxi9")
 
 
+CORE = """.subckt core VC VDD VSS
+X7 xtune_drain xtune_gate xtune_src VSS sg13_lv_nmos w=5u l=2u
+X9 xtune_src xtune_gate xtune_drain VSS sg13_lv_nmos w=5u l=2u
+X8 xtune_gate xtune_xopr_n2 VSS VSS sg13_lv_nmos w=4u l=4u
+Cw1 xtune_gate VSS 1f
+.ends core
+.subckt opamp OUT VDD VSS
+.ends opamp
+"""
+
+
+def test_reference_probe_cuts_only_the_gate_fingers():
+    changed = stability.probed_gate(CORE, "pref")
+    assert "X7 xtune_drain pref_load xtune_src VSS" in changed
+    assert "X9 xtune_src pref_load xtune_drain VSS" in changed
+    assert "X8 xtune_gate xtune_xopr_n2 VSS VSS" in changed
+    assert "Cw1 xtune_gate VSS 1f" in changed
+    core = changed[:changed.index(".ends core")]
+    assert "Vpref xtune_gate pref_load dc 0 ac 0" in core
+    assert "Ipref 0 xtune_gate dc 0 ac 0" in core
+
+
+def test_reference_probe_without_its_fingers_fails():
+    with pytest.raises(frontend.BenchError):
+        stability.probed_gate(CORE.replace("xtune_drain", "other"), "pref")
+    with pytest.raises(frontend.BenchError):
+        stability.probed_gate(".subckt opamp OUT VDD VSS\n.ends opamp\n", "pref")
+
+
 # LOGIC POWER FROM OPENSTA
 
 CASES = Path(__file__).resolve().parent / "cases"
