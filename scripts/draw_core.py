@@ -32,7 +32,8 @@ PITCH_Y = 17.4
 CENTRE_WIDTH = 48.0          # TopMetal2 spines, 8 um apart, and the master switches between the halves
 ISLAND_HEIGHT = 14.0
 SPINE_PITCH = 10.0           # TopMetal2, 2 um wide
-SHIELD = {"0": 3.17, "1": 3.33, "2": 3.17, "3": 2.66, "4": 2.87}
+TRACK_PITCH_TM1 = 8.0
+SHIELD = {"0": 1.27, "1": 0.30, "2": 0.53, "3": 2.66, "4": 2.83}
 
 # TRANSISTOR ROWS
 ROW_WIDTH = 170.0
@@ -134,39 +135,32 @@ class Canvas:
 # COMMON-CENTROID ARRAY
 
 def array_plan():
-    """Rows 0 to 13 hold the banks, mirrored about the centre column and the middle channel."""
-    master_slots = lambda row: [s for s in range(16) if (s % 2 == row % 2) == (s < 8)]
-    order = lambda slots: sorted(slots, key=lambda s: abs(s - 7.5))
-    pairs = [
-        ("M0", 1, "P0", 1), ("M1", 2, "P1", 2), ("M2", 4, "P2", 4), ("M3", 8, "P3", 8),
-        ("M4", 8, "P4", 8), ("M4", 8, "P4", 8), (None, 0, None, 0),
-    ]
-    plan = {}
-    for distance, (mnet, mcount, snet, scount) in enumerate(pairs):
-        for row in (6 - distance, 7 + distance):
-            masters = order(master_slots(row))
-            slaves = order([s for s in range(16) if s not in master_slots(row)])
-            if mcount == 1:
-                # the two bit-0 units sit point-symmetric, one in each half
-                side = (lambda s: s < 8) if row < 7 else (lambda s: s >= 8)
-                masters = [s for s in masters if side(s)] + [s for s in masters if not side(s)]
-                slaves = [s for s in slaves if side(s)] + [s for s in slaves if not side(s)]
-            for i, slot in enumerate(masters):
-                plan[row, slot] = ("master", mnet if i < mcount else "fixed")
-            for i, slot in enumerate(slaves):
-                plan[row, slot] = ("slave", snet if i < scount else "fixed")
+    """Rows 0 to 13 hold the banks, point-symmetric about the array's centre."""
+    # per half-row, innermost slot first: (master kinds, slave kinds)
+    f, d = "fixed", "dummy"
+    near = (["M0", "M2", "M2", "M1"], ["P0", "P2", "P2", "P1"])
+    far = (["M2", "M2", "M1", d], ["P2", "P2", "P1", f])
+    pairs = [(near, far)] + [((["M3"] * 4, ["P3"] * 4),) * 2] + [((["M4"] * 4, ["P4"] * 4),) * 2] * 2 + \
+        [(([f] * 4, [f] * 4),) * 2] * 2
+    halves = []
+    for distance, (inner, outer) in enumerate(pairs):
+        halves += [(6 - distance, inner, outer), (7 + distance, outer, inner)]
 
-    # outer row pair: 7 fixed units and the trim, 15 fixed slave units, dummies outside
-    for row in (0, 13):
-        masters = order(master_slots(row))
-        slaves = order([s for s in range(16) if s not in master_slots(row)])
-        for i, slot in enumerate(masters):
-            kind = "fixed" if i < 4 else "dummy"
-            if row == 0 and i == 3:
-                kind = "trim"
-            plan[row, slot] = ("master", kind)
-        for i, slot in enumerate(slaves):
-            plan[row, slot] = ("slave", "dummy" if row == 0 and i == 7 else "fixed")
+    # outer rows: nine fixed units and the trim, fifteen fixed slave units, dummies outside
+    halves += [(0, ([f, f, f, d], [f] * 4), ([f, f, "trim", d], [f, f, f, d])),
+               (13, ([f, d, d, d], [f] * 4), ([f, f, f, d], [f] * 4))]
+
+    plan = {}
+    for row, left, right in halves:
+        masters = [s for s in range(16) if (s % 2 == row % 2) == (s < 8)]
+        for side, (mkinds, skinds) in (("left", left), ("right", right)):
+            inside = (lambda s: s < 8) if side == "left" else (lambda s: s >= 8)
+            mslots = sorted((s for s in masters if inside(s)), key=lambda s: abs(s - 7.5))
+            sslots = sorted((s for s in range(16) if inside(s) and s not in masters), key=lambda s: abs(s - 7.5))
+            for slot, kind in zip(mslots, mkinds):
+                plan[row, slot] = ("master", kind)
+            for slot, kind in zip(sslots, skinds):
+                plan[row, slot] = ("slave", kind)
     return plan
 
 
@@ -183,18 +177,38 @@ def draw_array(canvas, devices, x0, y0):
         pools.setdefault((bank, kind), []).append(dev)
     plan = array_plan()
 
+    # switched-plate tracks above each row, TopMetal1 on a VC shield
+    rows_bits = {}
+    for (row, slot), (bank, kind) in plan.items():
+        if bank == "master" and kind.startswith("M"):
+            rows_bits.setdefault(row, set()).add("XMAST/" + kind)
+    reach_of = {}
+    for (row, slot), (bank, kind) in plan.items():
+        if bank == "master" and kind.startswith("M"):
+            key = (row, "XMAST/" + kind)
+            reach_of[key] = max(reach_of.get(key, 0.0), abs(slot - 7.5))
+    # a track never passes over a unit of a higher track, so the innermost bit takes the lowest
+    order = {row: sorted(bits, key=lambda n: reach_of[row, n]) for row, bits in rows_bits.items()}
+
+    heights = []
+    for row in range(-1, 15):
+        extra = TRACK_PITCH_TM1 * max(0, len(order.get(row, [])) - 1)
+        heights.append(PITCH_Y + extra + (ISLAND_HEIGHT if row == 6 else 0.0))
+
     def slot_x(slot):
         return x0 + (slot + 1) * PITCH_X + (CENTRE_WIDTH if slot >= 8 else 0.0)
 
     def row_y(row):
-        return y0 + (row + 1) * PITCH_Y + (ISLAND_HEIGHT if row >= 7 else 0.0)
+        return y0 + sum(heights[:row + 1])
 
     def track_y(row, index):
         return row_y(row) - 1.5 - 1.2 * (3 - index)
 
+    def tm1_y(row, index):
+        return row_y(row) + UNIT + 1.68 + TRACK_PITCH_TM1 * index
+
     centre = (slot_x(7) + UNIT + slot_x(8)) / 2
-    left_end, right_start = slot_x(7) + UNIT + 0.8, slot_x(8) - 0.8
-    straps = {"O1": 0.2, "VSS": 2.86, "VC": 5.52}     # Metal4 under each row, 0.6 um wide
+    straps = {"O1": (0.35, 0.3), "VSS": (3.16, 0.6)}     # Metal4 under the row: centre, width
 
     # UNITS, DUMMY RING INCLUDED
     placed = []
@@ -215,67 +229,89 @@ def draw_array(canvas, devices, x0, y0):
         raise SystemExit(f"units left out of the array: {leftover}")
 
     # PLATES
-    lower = {}        # (net, side) -> y of Metal4 lines that end on that side's spine
-    tracks = {}       # (row, side) -> {net: index}
-    switched = {}     # row -> {net: (xmin, xmax)}
+    lower = {}        # (net, side) -> {y: innermost x} of Metal4 lines that end on that side's spine
+    tracks = {}       # (row, side) -> {net: index of its Metal4 track}
+    switched = {}     # (row, net) -> (xmin, xmax)
+
+    def reach(net, half, y, x, width=0.6):
+        ends = lower.setdefault((net, half), {})
+        end = ends.get(y, (x, width))[0]
+        ends[y] = (max(end, x) if half == "left" else min(end, x), width)
+
+    # VC keeps the lowest track with a free one above it; slave plates keep clear of the O1 strap above
+    for row, slot, top, bottom, side in placed:
+        if not top.startswith("XMAST/M"):
+            names = tracks.setdefault((row, "left" if slot < 8 else "right"), [])
+            if top not in names:
+                names.append(top)
+    for key, names in tracks.items():
+        others = [n for n in names if n != "VC"]
+        if len(names) > 4 or ("VC" in names and len(others) > 2):
+            raise SystemExit(f"too many top-plate nets in half-row {key}")
+        slots = [2, 3] if "VC" in names else [0, 1, 2, 3]
+        tracks[key] = dict(zip(others, slots), **({"VC": 0} if "VC" in names else {}))
+
     for row, slot, top, bottom, side in placed:
         x, y = slot_x(slot), row_y(row)
         middle = x + UNIT / 2
         half = "left" if slot < 8 else "right"
 
-        strap = y + straps[bottom] + 0.3
-        lower.setdefault((bottom, half), set()).add(strap)
-        for k in range(6):
-            canvas.square("v4", middle - 1.25 + k * 0.5, strap, 0.19)
-
         if top.startswith("XMAST/M"):
-            canvas.box("tm1", middle - 1.0, y + UNIT - 1.0, middle + 1.0, y + UNIT + 3.68)
-            canvas.box("m5", middle - 1.0, y + UNIT, middle + 1.0, y + UNIT + 2.68)
-            lo, hi = switched.setdefault(row, {}).get(top, (middle, middle))
-            switched[row][top] = (min(lo, middle), max(hi, middle))
-        else:
-            names = tracks.setdefault((row, half), {})
-            names.setdefault(top, len(names))
-            ty = track_y(row, names[top])
-            lower.setdefault((top, half), set()).add(ty)
-            # the kit draws a small MIM's TopMetal1 under the minimum width, so the stub covers it
-            canvas.box("tm1", middle - 0.9, y + UNIT / 2 + 0.63, middle + 0.9, ty - 0.63)
-            canvas.square("tv1", middle, ty, 0.42)
-            canvas.square("m5", middle, ty, 1.0)
-            for dx in (-0.21, 0.21):
-                canvas.square("v4", middle + dx, ty, 0.19)
-    if any(len(names) > 4 for names in tracks.values()):
-        raise SystemExit("more than four top-plate nets in one half-row")
+            # bottom plate is VC: joined through its shield; top plate up to its track
+            index = order[row].index(top)
+            canvas.box("tm1", middle - 1.0, y + UNIT - 1.0, middle + 1.0, tm1_y(row, index) + 2.0)
+            canvas.box("m5", middle - 0.3, y + UNIT, middle + 0.3, tm1_y(row, index) + 1.0)
+            lo, hi = switched.get((row, top), (middle, middle))
+            switched[row, top] = (min(lo, middle), max(hi, middle))
+            continue
+
+        strap, width = straps[bottom]
+        reach(bottom, half, y + strap, x + (UNIT + 1.0 if half == "left" else -1.0), width)
+        for k in range(6):
+            canvas.square("v4", middle - 1.25 + k * 0.5, y + strap, 0.19)
+
+        ty = track_y(row, tracks[row, half][top])
+        reach(top, half, ty, x + (UNIT + 1.0 if half == "left" else -1.0))
+        # the kit draws a small MIM's TopMetal1 under the minimum width, so the stub covers it
+        canvas.box("tm1", middle - 0.9, y + UNIT / 2 + 0.63, middle + 0.9, ty - 0.63)
+        canvas.square("tv1", middle, ty, 0.42)
+        canvas.square("m5", middle, ty, 1.0)
+        for dx in (-0.21, 0.21):
+            canvas.square("v4", middle + dx, ty, 0.19)
 
     # LOWER METALS TO THE SIDE SPINES
-    nets = sorted({net for net, _ in lower})
-    side_x = {net: {"left": x0 - 1.5 - i * 1.0, "right": slot_x(16) + UNIT + 1.5 + i * 1.0}
+    # VC's spines stand outside the others, 2 um clear of them
+    nets = sorted({net for net, _ in lower} - {"VC"}) + ["VC"]
+    side_x = {net: {"left": x0 - 1.5 - i * 1.0 - (1.0 if net == "VC" else 0.0),
+                    "right": slot_x(16) + UNIT + 1.5 + i * 1.0 + (1.0 if net == "VC" else 0.0)}
               for i, net in enumerate(nets)}
-    for (net, half), ys in lower.items():
-        for y in ys:
-            width = 0.6
-            if half == "left":
-                canvas.box("m4", side_x[net]["left"] - 0.3, y - width / 2, left_end, y + width / 2)
-            else:
-                canvas.box("m4", right_start, y - width / 2, side_x[net]["right"] + 0.3, y + width / 2)
+    for (net, half), ends in lower.items():
+        for y, (end, width) in ends.items():
+            x = side_x[net][half]
+            canvas.box("m4", min(x - 0.3, end), y - width / 2, max(x + 0.3, end), y + width / 2)
 
     # SWITCHED PLATES: TopMetal1 above each row, TopMetal2 spines in the centre column
-    bits = sorted({net for nets_ in switched.values() for net in nets_})
+    bits = sorted({net for _, net in switched})
     spine_x = {net: centre + (i - (len(bits) - 1) / 2) * SPINE_PITCH for i, net in enumerate(bits)}
     spine_y = {net: [] for net in bits}
-    for row, row_nets in switched.items():
-        y = row_y(row) + UNIT + 1.68
-        for net, (lo, hi) in row_nets.items():
-            lo, hi = min(lo, spine_x[net]), max(hi, spine_x[net])
-            canvas.box("tm1", lo - 1.0, y, hi + 1.0, y + 2.0)
-            # VC shield under the track, joined to the units' bottom plates
-            half = SHIELD[net[-1]] / 2
-            canvas.box("m5", lo - 2.0, y + 1.0 - half, hi + 2.0, y + 1.0 + half)
-            canvas.square("tv2", spine_x[net], y + 1.0, 0.9)
-            spine_y[net].append(y + 1.0)
+    for (row, net), (lo, hi) in switched.items():
+        y = tm1_y(row, order[row].index(net))
+        lo, hi = min(lo, spine_x[net]), max(hi, spine_x[net])
+        canvas.box("tm1", lo - 1.0, y, hi + 1.0, y + 2.0)
+        canvas.square("tv2", spine_x[net], y + 1.0, 0.9)
+        spine_y[net].append(y + 1.0)
+        # VC shield under the track, sized so that the plate's coupling to VC balances the rest
+        half_height = SHIELD[net[-1]] / 2
+        canvas.box("m5", lo - 2.0, y + 1.0 - half_height, hi + 2.0, y + 1.0 + half_height)
+        if order[row].index(net) == 0:
+            # the shield joins VC at the left spine
+            link = side_x["VC"]["left"]
+            canvas.box("m5", link - 0.4, y + 0.6, lo - 1.9, y + 1.4)
+            canvas.stack(link, y + 1.0, 3, 5)
+            lower.setdefault(("VC", "left"), {})[y + 1.0] = (link, 0.4)
 
     # MASTER SWITCHES under their spines, in the middle channel
-    island_y = row_y(6) + UNIT + 1.68 + 2.0 + 2.0
+    island_y = tm1_y(6, len(order[6]) - 1) + 2.0 + 3.0
     down = {}         # net -> [(x, y) where its Metal3 line starts, going down]
     island = {}
     for net in bits:
@@ -300,12 +336,11 @@ def draw_array(canvas, devices, x0, y0):
         canvas.box("tm2", x - 1.0, min(ys) - 1.0, x + 1.0, max(ys) + 1.0)
 
         # VC shield under the spine, open around the switch's drain
-        drain_y = island[net]
-        canvas.box("m5", x - 2.0, min(ys) - 1.0, x + 2.0, drain_y - 1.0)
-        canvas.box("m5", x - 2.0, drain_y + 1.0, x + 2.0, max(ys) + 1.0)
+        canvas.box("m5", x - 2.0, min(ys) - 1.0, x + 2.0, island[net] - 1.0)
+        canvas.box("m5", x - 2.0, island[net] + 1.0, x + 2.0, max(ys) + 1.0)
 
-    return {"lower": lower, "side_x": side_x, "down": down,
-            "left": x0 - 1.5 - len(nets) * 1.0, "right": slot_x(16) + UNIT + 1.5 + len(nets) * 1.0,
+    return {"lower": {key: sorted(ends) for key, ends in lower.items()}, "side_x": side_x, "down": down,
+            "left": x0 - 2.5 - len(nets) * 1.0, "right": slot_x(16) + UNIT + 2.5 + len(nets) * 1.0,
             "bottom": track_y(-1, 0) - 1.0}
 
 
@@ -378,9 +413,14 @@ def pack(groups, width):
 def draw_rows(canvas, devices, x0, y_top):
     """Rows from y_top downwards; each row's channel lies above it. Returns channel terminals."""
     mos, resistors = row_items(devices)
-    nmos = [g for g in mos if g[0][0].model.endswith("nmos")]
-    pmos = [g for g in mos if g[0][0].model.endswith("pmos")]
-    rows = [("p", r) for r in pack(pmos, ROW_WIDTH)] + [("n", r) for r in pack(nmos, ROW_WIDTH)]
+    on_ramp = [g for g in mos if any("VC" in dev.nets[:3] for dev, _ in g)]
+    rest = [g for g in mos if g not in on_ramp]
+    polarity = lambda g: "n" if g[0][0].model.endswith("nmos") else "p"
+
+    # devices on VC share the row next to the array, so VC stays short
+    rows = [("mos", [(kind, [g for g in on_ramp if polarity(g) == kind]) for kind in "pn"])]
+    rows += [("mos", [("p", r)]) for r in pack([g for g in rest if polarity(g) == "p"], ROW_WIDTH)]
+    rows += [("mos", [("n", r)]) for r in pack([g for g in rest if polarity(g) == "n"], ROW_WIDTH)]
     rows.append(("r", resistors))
     channels = []
     y = y_top
@@ -389,10 +429,10 @@ def draw_rows(canvas, devices, x0, y_top):
         if kind == "r":
             height = max(d.um("l") if d.model == "rppd" else d.um("w") + 2.4 for d in items)
         else:
-            height = max(dev.um("w") / fingers for group in items for dev, fingers in group)
-        members = items if kind == "r" else [dev for group in items for dev, _ in group]
+            height = max(dev.um("w") / fingers for _, groups in items for group in groups for dev, fingers in group)
+        members = items if kind == "r" else [dev for _, groups in items for group in groups for dev, _ in group]
         nets_here = {net for dev in members for net in dev.nets[:3 if kind != "r" else 2]}
-        channel_height = 1.0 + TRACK * (len(nets_here) + 2)
+        channel_height = 1.0 + TRACK * (len(nets_here) + 5)
         base = y - channel_height - height - 2.0
         x = x0
         since_tap = TAP_EVERY
@@ -422,15 +462,18 @@ def draw_rows(canvas, devices, x0, y_top):
                     terminals += [(dev.nets[0], cx, top_edge + 1.1), (dev.nets[1], x + 0.4, top_edge + 0.2)]
                     x += side + 3.0
         else:
-            for group in items:
-                for dev, fingers in group:
-                    if since_tap >= TAP_EVERY:
-                        tap = "ptap1" if kind == "n" else "ntap1"
+            for polarity, groups in items:
+                start, since_tap = x, TAP_EVERY
+                tap, supply = ("ptap1", "VSS") if polarity == "n" else ("ntap1", "VDD")
+                for dev, fingers in [member for group in groups for member in group] + [(None, 0)]:
+                    if since_tap >= TAP_EVERY or dev is None:
                         canvas.pcell(tap, {"w": "1u", "l": "1u"}, x, base)
                         canvas.stack(x + 0.5, base + 0.5, 1, 3)
-                        terminals.append(("VSS" if kind == "n" else "VDD", x + 0.5, base + 0.5))
+                        terminals.append((supply, x + 0.5, base + 0.5))
                         x += 2.4
                         since_tap = 0.0
+                    if dev is None:
+                        break
                     x += 0.9
                     points = draw_mos(canvas, dev, fingers, x, base)
                     drain, gate, source, _ = dev.nets
@@ -438,15 +481,11 @@ def draw_rows(canvas, devices, x0, y_top):
                     step = points["width"] + 1.1
                     x += step
                     since_tap += step + 0.9
-            tap = "ptap1" if kind == "n" else "ntap1"
-            canvas.pcell(tap, {"w": "1u", "l": "1u"}, x, base)
-            canvas.stack(x + 0.5, base + 0.5, 1, 3)
-            terminals.append(("VSS" if kind == "n" else "VDD", x + 0.5, base + 0.5))
-            x += 1.5
-            if kind == "p":
-                canvas.box("nwell", x0 - 0.5, base - 1.3, x + 0.5, base + height + 1.5)
-        top_of_row = base + height + 1.6 if kind != "r" else base + height + 2.4
-        channels.append({"terminals": terminals, "base": top_of_row + 0.6, "right": x})
+                if polarity == "p":
+                    canvas.box("nwell", start - 0.5, base - 1.3, x - 0.4, base + height + 1.5)
+                x += 2.0
+        top_of_row = base + height + (2.4 if kind == "r" else 1.6)
+        channels.append({"terminals": terminals, "base": top_of_row + 0.6, "left": x0, "right": x})
         y = base - 2.0
     return channels
 
@@ -460,18 +499,24 @@ def route(canvas, channels, array, bus_top, spine_x0, ports):
         for net in {t[0] for t in channel["terminals"]}:
             count[net] = count.get(net, 0) + 1
     bus_nets = bus_order(array)
-    global_nets = sorted({n for n, c in count.items() if c > 1} | set(bus_nets) | set(ports))
+    global_nets = sorted(({n for n, c in count.items() if c > 1} | set(bus_nets) | set(ports)) - {"VC"})
     spine_x = {net: spine_x0 + i * TRACK for i, net in enumerate(global_nets)}
     reach = {net: [] for net in global_nets}
 
     # BUS UNDER THE ARRAY
+    # VC takes the top line, apart from the rest, and drops at the left straight to its one channel
+    link = min(c["left"] for c in channels) - 2.0
     for i, net in enumerate(bus_nets):
-        y = bus_top - 0.5 - i * TRACK
+        y = bus_top - 0.5 - (0.0 if net == "VC" else 2.0 + i * TRACK)
         xs = [array["side_x"][net]["left"]] if net in array["side_x"] else []
         xs += [x for x, _ in array["down"].get(net, [])]
-        canvas.box("m4", min(xs) - 0.15, y - 0.15, spine_x[net] + 0.15, y + 0.15)
-        canvas.square("v3", spine_x[net], y, 0.19)
-        reach[net].append(y)
+        if net == "VC":
+            canvas.box("m4", link - 0.15, y - 0.15, array["side_x"]["VC"]["right"] + 0.15, y + 0.15)
+            vc_bus = y
+        else:
+            canvas.box("m4", min(xs) - 0.15, y - 0.15, spine_x[net] + 0.15, y + 0.15)
+            canvas.square("v3", spine_x[net], y, 0.19)
+            reach[net].append(y)
         for half in ("left", "right"):
             ys = sorted(array["lower"].get((net, half), []))
             if ys:
@@ -486,13 +531,20 @@ def route(canvas, channels, array, bus_top, spine_x0, ports):
     # CHANNELS
     for channel in channels:
         terminals = channel["terminals"]
-        nets = sorted({t[0] for t in terminals}, key=lambda n: min(t[1] for t in terminals if t[0] == n))
+        nets = sorted({t[0] for t in terminals} - {"VC"}, key=lambda n: min(t[1] for t in terminals if t[0] == n))
         track = {net: channel["base"] + 0.5 + i * TRACK for i, net in enumerate(nets)}
+        if any(t[0] == "VC" for t in terminals):
+            track["VC"] = channel["base"] + 0.5 + (len(nets) + 2) * TRACK
+            canvas.box("m4", link - 0.15, track["VC"] - 0.15, link + 0.15, track["VC"] + 0.15)
+            canvas.box("m3", link - 0.1, track["VC"] - 0.15, link + 0.1, vc_bus + 0.15)
+            for y in (track["VC"], vc_bus):
+                canvas.square("v3", link, y, 0.19)
+            canvas.label("VC", link, track["VC"] + 1.0)
         for net, x, y in terminals:
             canvas.box("m3", x - 0.1, y, x + 0.1, track[net] + 0.15)
             canvas.square("v3", x, track[net], 0.19)
-        for net in nets:
-            xs = [t[1] for t in terminals if t[0] == net]
+        for net in track:
+            xs = [t[1] for t in terminals if t[0] == net] + ([link] if net == "VC" else [])
             end = spine_x.get(net, max(xs))
             canvas.box("m4", min(xs) - 0.15, track[net] - 0.15, end + 0.15, track[net] + 0.15)
             if net in spine_x:
@@ -527,7 +579,7 @@ def main():
     canvas = Canvas()
     array = draw_array(canvas, devices, 12.0, 0.0)
     bus_top = array["bottom"] - 1.0
-    rows_top = bus_top - 1.0 - TRACK * (len(bus_order(array)) + 1)
+    rows_top = bus_top - 3.0 - TRACK * (len(bus_order(array)) + 1)
     channels = draw_rows(canvas, devices, 0.0, rows_top)
     spine_x0 = max(array["right"], max(c["right"] for c in channels)) + 3.0
     route(canvas, channels, array, bus_top, spine_x0, ports)

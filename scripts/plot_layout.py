@@ -26,6 +26,12 @@ def main():
     view.load_layout(args.gds)
     view.load_layer_props(str(colours))
     view.max_hier()
+
+    # the kit's device markers and texts say nothing at this scale
+    view.set_config("text-visible", "false")
+    for layer in view.each_layer():
+        if layer.source_layer in (51, 52, 63):
+            layer.visible = False
     cell = view.active_cellview().cell
     box = cell.dbbox()
     view.zoom_box(box.enlarged(box.width() * 0.02, box.height() * 0.02))
