@@ -211,14 +211,18 @@ def draw_array(canvas, devices, x0, y0):
     straps = {"O1": (0.35, 0.3), "VSS": (3.16, 0.6)}     # Metal4 under the row: centre, width
 
     # UNITS, DUMMY RING INCLUDED
+    # Fixed units fill their slots from the centre out, so a re-trimmed master leaves dummies outside.
+    chosen = {}
+    for (row, slot), (bank, kind) in sorted(plan.items(), key=lambda item: (abs(item[0][0] - 6.5), abs(item[0][1] - 7.5))):
+        pool = pools.get((bank, kind), [])
+        chosen[row, slot] = pool.pop() if pool else None
     placed = []
     for row in range(-1, 15):
         for slot in range(-1, 17):
-            bank, kind = plan.get((row, slot), ("ring", "dummy"))
-            if kind == "dummy":
+            dev = chosen.get((row, slot))
+            if dev is None:
                 top, bottom, side = "VSS", "VSS", UNIT
             else:
-                dev = pools[bank, kind].pop()
                 (top, bottom), side = dev.nets, dev.um("w")
             offset = (UNIT - side) / 2
             canvas.pcell("cmim", {"w": f"{side:.3f}u", "l": f"{side:.3f}u"},
