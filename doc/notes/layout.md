@@ -86,8 +86,18 @@ netlist. Magic writes this wiring as plain capacitors, so it does not follow the
 more than the 200 fF that the budget of the tuned corner allows for on VC, and the mean
 above moves by 135 fF between ss_cold and ff_hot. Either the wiring is simulated as `cparasitic` in the
 project's own extracted netlist, or the budget must take about ±1.4% at the cap corners (Design review of the
-daybreak plan, finding D3). No tuned run with the
-extracted core has been made.
+daybreak plan, finding D3). We tried the first on a copy of the configuration: signoff 1.6c refuses an own
+netlist whose wiring is written as `cparasitic` ("no kit device, resistor or capacitor") or as a capacitor whose
+value is an expression in `cap_cpara` ("cannot read the value"). No tuned run with the extracted core has been
+made.
+
+Most of the VC wiring is fringe to the substrate. By the extractor's coefficients the VC strips, links and
+bridges on Metal5 (about 5,400 um of edge) account for about 150 fF, the bottom plates of the master bit units
+for about 115 fF, the Metal4 tracks for about 95 fF, the fixed units' TopMetal1 plates and stubs for about
+70 fF and the Metal3 spines and the drop for about 65 fF. The strips trade each switched plate's coupling to
+ground for coupling to VC at about one for one, so a plate routed with less coupling to ground would need less
+of them. Leaving out the strips under the spines saved only 12 fF on VC after the strips under the tracks were
+sized again, and cost 0.02% of spread, so they stay.
 
 ## Failures met
 
