@@ -33,6 +33,7 @@ CENTRE_WIDTH = 48.0          # TopMetal2 spines, 8 um apart, and the master swit
 ISLAND_HEIGHT = 14.0
 SPINE_PITCH = 10.0           # TopMetal2, 2 um wide
 TRACK_PITCH_TM1 = 8.0
+# height of the VC strip under each bit's switched track, from the extraction (tracking at tt)
 SHIELD = {"0": 1.27, "1": 0.30, "2": 0.53, "3": 2.66, "4": 2.83}
 
 # TRANSISTOR ROWS
@@ -177,18 +178,16 @@ def draw_array(canvas, devices, x0, y0):
         pools.setdefault((bank, kind), []).append(dev)
     plan = array_plan()
 
-    # switched-plate tracks above each row, TopMetal1 on a VC shield
-    rows_bits = {}
-    for (row, slot), (bank, kind) in plan.items():
-        if bank == "master" and kind.startswith("M"):
-            rows_bits.setdefault(row, set()).add("XMAST/" + kind)
+    # switched-plate tracks above each row; a track never passes over a unit of a higher track,
+    # so the bit whose units lie innermost takes the lowest
     reach_of = {}
     for (row, slot), (bank, kind) in plan.items():
         if bank == "master" and kind.startswith("M"):
             key = (row, "XMAST/" + kind)
             reach_of[key] = max(reach_of.get(key, 0.0), abs(slot - 7.5))
-    # a track never passes over a unit of a higher track, so the innermost bit takes the lowest
-    order = {row: sorted(bits, key=lambda n: reach_of[row, n]) for row, bits in rows_bits.items()}
+    order = {}
+    for row, net in sorted(reach_of, key=lambda key: reach_of[key]):
+        order.setdefault(row, []).append(net)
 
     heights = []
     for row in range(-1, 15):
@@ -233,7 +232,7 @@ def draw_array(canvas, devices, x0, y0):
         raise SystemExit(f"units left out of the array: {leftover}")
 
     # PLATES
-    lower = {}        # (net, side) -> {y: innermost x} of Metal4 lines that end on that side's spine
+    lower = {}        # (net, side) -> {y: (inner end, width)} of Metal4 lines that end on that side's spine
     tracks = {}       # (row, side) -> {net: index of its Metal4 track}
     switched = {}     # (row, net) -> (xmin, xmax)
 
@@ -344,7 +343,7 @@ def draw_array(canvas, devices, x0, y0):
         canvas.box("m5", x - 2.0, island[net] + 1.0, x + 2.0, max(ys) + 1.0)
 
     return {"lower": {key: sorted(ends) for key, ends in lower.items()}, "side_x": side_x, "down": down,
-            "left": x0 - 2.5 - len(nets) * 1.0, "right": slot_x(16) + UNIT + 2.5 + len(nets) * 1.0,
+            "right": slot_x(16) + UNIT + 2.5 + len(nets) * 1.0,
             "bottom": track_y(-1, 0) - 1.0}
 
 
@@ -355,7 +354,7 @@ def draw_mos(canvas, dev, fingers, x, y):
     width, length = dev.um("w") / fingers, dev.um("l")
     kind = "nmos" if dev.model.endswith("nmos") else "pmos"
     cell = canvas.pcell(kind, {"w": f"{width:g}u", "l": f"{length:g}u", "ng": 1}, x, y)
-    stripes = [b for b in canvas.shapes_of(cell, "m1")]
+    stripes = canvas.shapes_of(cell, "m1")
     source_x, drain_x = stripes[0].center().x + x, stripes[-1].center().x + x
     gate_left, gate_right = x + 0.34, x + 0.34 + length
 
@@ -373,8 +372,7 @@ def draw_mos(canvas, dev, fingers, x, y):
     canvas.box("m1", drain_x - 0.08, y + width - 0.2, drain_x + 0.08, drain_pad[1])
     canvas.stack(*source_pad, 1, 3)
     canvas.stack(*drain_pad, 1, 3)
-    return {"G": (x - 0.5, y - 0.75), "S": source_pad, "D": drain_pad,
-            "width": gate_right - x + 0.34, "height": width}
+    return {"G": (x - 0.5, y - 0.75), "S": source_pad, "D": drain_pad, "width": gate_right - x + 0.34}
 
 
 def row_items(devices):
