@@ -24,6 +24,7 @@ synth:
 
 # the drawn core, then the kit's rules that its KLayout deck checks only in part
 gds:
+	@$(PYTHON_EXE) -c "import klayout.db" || { echo "PYTHON_EXE must name a Python with the klayout module" >&2; exit 1; }
 	$(PYTHON_EXE) scripts/draw_core.py
 	$(PYTHON_EXE) scripts/kit_rules.py build/gds/core.gds
 
