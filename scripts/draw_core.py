@@ -467,8 +467,13 @@ def draw_rows(canvas, devices, x0, y_top):
             for polarity, groups in items:
                 start, since_tap = x, TAP_EVERY
                 tap, supply = ("ptap1", "VSS") if polarity == "n" else ("ntap1", "VDD")
-                for dev, fingers in [member for group in groups for member in group] + [(None, 0)]:
-                    if since_tap >= TAP_EVERY or dev is None:
+                # a pair takes a tie before it and after every ABBA quartet, which keeps it symmetric
+                members = []
+                for group in groups:
+                    pair = len({dev.name for dev, _ in group}) > 1
+                    members += [(dev, fingers, pair and i % 4 == 0) for i, (dev, fingers) in enumerate(group)]
+                for dev, fingers, quartet in members + [(None, 0, True)]:
+                    if since_tap >= TAP_EVERY or quartet:
                         canvas.pcell(tap, {"w": "1u", "l": "1u"}, x, base)
                         canvas.stack(x + 0.5, base + 0.5, 1, 3)
                         terminals.append((supply, x + 0.5, base + 0.5))
