@@ -59,24 +59,24 @@ row next to the array, so VC has one short track and drops straight to the bus a
 devices follow in netlist order in PMOS rows, then NMOS rows, and the resistors and `opamp_ref`'s 36 um
 compensation MIM take the last row. Every finger of a multi-finger device is its own ng=1 PCell with w/ng,
 which LVS merges back. The input pairs of the preamplifier and of `opamp_ref` are each one row of 16 fingers in
-ABBA order. Each MOS row has a substrate or well tie at least every 12 um. Each row has a channel above it with
+ABBA order, with a tie before the pair and after each quartet. Each MOS row has a substrate or well tie at least every 12 um. Each row has a channel above it with
 a Metal4 track per net, Metal3 drops from the terminals, and nets that leave a channel meet on Metal3 spines to
 the right of everything. Every port of `core` is labelled on Metal3 in the top cell, VC on its drop to the bus.
 
 ## Extracted results
 
-`signoff run signoff/core.toml` at commit d7cb5df: zero DRC errors, an LVS match, and the planted fault caught
+`signoff run signoff/core.toml` at commit a7205f0: zero DRC errors, an LVS match, and the planted fault caught
 by LVS. `core_tracking` on the extracted netlist (bench `core_track`):
 
 | Corner | Spread of master minus slave, mean removed | Mean of slave minus master |
 |---|---|---|
-| tt | 0.293% | −573 fF |
-| ss_cold | 0.281% | −500 fF |
-| ff_hot | 0.342% | −635 fF |
+| tt | 0.293% | −574 fF |
+| ss_cold | 0.281% | −501 fF |
+| ff_hot | 0.342% | −636 fF |
 
 The same bench on the schematic gives 0.071% at tt and a mean of +107 fF.
 
-The extracted core has 10.3 pF of wiring in all (`core.wiring_fF`). VC carries 826 fF of it at commit d7cb5df,
+The extracted core has 10.3 pF of wiring in all (`core.wiring_fF`). VC carries 827 fF of it at commit a7205f0,
 of which 245 fF couples to the master's switched plates and is part of the bit weights above. The rest is 361 fF
 to VSS (mostly the master bit units' bottom plates and the VC strips over the substrate, the fixed units'
 plates and their Metal4 tracks, and the side spines), 93 fF to O1, 46 fF to VG1 and about 40 fF to nets of the
@@ -117,7 +117,7 @@ sized again, and cost 0.02% of spread, so they stay.
 - That layout put 1.54 pF of wiring on VC: Metal4 VC straps under every row, VC tracks next to VG1 tracks, and VC
   tracks in four transistor channels running to the spines at the right. The VC straps are gone (the strips
   join the bottom plates), the fixed master units have rows of their own, VC's spines and bus line stand apart,
-  and the devices on VC share one row. That left 826 fF.
+  and the devices on VC share one row. That left 827 fF.
 - With bits 0 to 2 in one row, the tracks of bits 1 and 2 ran 1.64 um apart and coupled 22 fF. The tracks of
   that row are now on an 8 um pitch (7.3 fF), and the spread is 0.28% to 0.34%.
 - Moving the slave bits' Metal4 tracks up their channel, away from the VC strips, changed bit 4's error from
