@@ -66,7 +66,9 @@ the right of everything. Every port of `core` is labelled on Metal3 in the top c
 ## Extracted results
 
 `signoff run signoff/core.toml` at commit a7205f0: zero DRC errors, an LVS match, and the planted fault caught
-by LVS. `core_tracking` on the extracted netlist (bench `core_track`):
+by LVS. `core_tracking` on the extracted netlist (bench `core_track`, the largest deviation of slave minus
+master from its mean over codes 0, 9, 15, 16, 24 and 31, as a share of the slave at that code, as in
+`bank_match`):
 
 | Corner | Spread of master minus slave, mean removed | Mean of slave minus master |
 |---|---|---|
