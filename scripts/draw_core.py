@@ -32,9 +32,9 @@ PITCH_Y = 17.4
 CENTRE_WIDTH = 48.0          # TopMetal2 spines, 8 um apart, and the master switches between the halves
 ISLAND_HEIGHT = 14.0
 SPINE_PITCH = 10.0           # TopMetal2, 2 um wide
-TRACK_PITCH_TM1 = 8.0
+TRACK_PITCH_TM1 = 14.0
 # height of the VC strip under each bit's switched track, from the extraction (tracking at tt)
-SHIELD = {"0": 1.27, "1": 0.30, "2": 0.53, "3": 2.66, "4": 2.83}
+SHIELD = {"0": 3.35, "1": 1.32, "2": 2.60, "3": 2.71, "4": 2.85}
 
 # TRANSISTOR ROWS
 ROW_WIDTH = 170.0
