@@ -9,7 +9,7 @@ and the generated banks without a second copy of the circuit. `make build` draws
 ![Drawn core](../layout_core.png)
 
 The plot is `scripts/plot_layout.py` run on build/gds/core.gds (the kit's layer colours, device texts hidden).
-The core measures 300 um by 586 um. The bank array is the upper part, the transistor rows are below it.
+The core measures 300 um by 610 um. The bank array is the upper part, the transistor rows are below it.
 
 ## Bank array
 
@@ -65,38 +65,40 @@ the right of everything. Every port of `core` is labelled on Metal3 in the top c
 
 ## Extracted results
 
-`signoff run signoff/core.toml` at commit a7205f0: zero DRC errors, an LVS match, and the planted fault caught
+`signoff run signoff/core.toml` at commit 4b15891: zero DRC errors, an LVS match, and the planted fault caught
 by LVS. `core_tracking` on the extracted netlist (bench `core_track`, the largest deviation of slave minus
 master from its mean over codes 0, 9, 15, 16, 24 and 31, as a share of the slave at that code, as in
 `bank_match`):
 
 | Corner | Spread of master minus slave, mean removed | Mean of slave minus master |
 |---|---|---|
-| tt | 0.293% | −574 fF |
-| ss_cold | 0.281% | −501 fF |
-| ff_hot | 0.342% | −636 fF |
+| tt | 0.160% | −627 fF |
+| ss_cold | 0.162% | −555 fF |
+| ff_hot | 0.192% | −689 fF |
+
+Taken as the range of those deviations instead of the largest, the spread is 0.31% to 0.37%.
 
 The same bench on the schematic gives 0.071% at tt and a mean of +107 fF.
 
-The extracted core has 10.3 pF of wiring in all (`core.wiring_fF`). VC carries 827 fF of it at commit a7205f0,
-of which 245 fF couples to the master's switched plates and is part of the bit weights above. The rest is 361 fF
+The extracted core has 10.4 pF of wiring in all (`core.wiring_fF`). VC carries 891 fF of it at commit 4b15891,
+of which 277 fF couples to the master's switched plates and is part of the bit weights above. The rest is 390 fF
 to VSS (mostly the master bit units' bottom plates and the VC strips over the substrate, the fixed units'
-plates and their Metal4 tracks, and the side spines), 93 fF to O1, 46 fF to VG1 and about 40 fF to nets of the
-transistor row. The master therefore carries about 680 fF more than on the schematic, about 11 sub-units, which
+plates and their Metal4 tracks, and the side spines), 94 fF to O1, 46 fF to VG1 and about 40 fF to nets of the
+transistor row. The master therefore carries about 730 fF more than on the schematic, about 12 sub-units, which
 its fixed part must give up when the allowance (`gen_banks.py --parasitic-units`) is taken again from this
 netlist. Magic writes this wiring as plain capacitors, so it does not follow the kit's cap corner. That is far
 more than the 200 fF that the budget of the tuned corner allows for on VC, and the mean
-above moves by 135 fF between ss_cold and ff_hot. Either the wiring is simulated as `cparasitic` in the
-project's own extracted netlist, or the budget must take about ±1.4% at the cap corners (Design review of the
+above moves by 134 fF between ss_cold and ff_hot. Either the wiring is simulated as `cparasitic` in the
+project's own extracted netlist, or the budget must take about ±1.5% at the cap corners (Design review of the
 daybreak plan, finding D3). We tried the first on a copy of the configuration: signoff 1.6c refuses an own
 netlist whose wiring is written as `cparasitic` ("no kit device, resistor or capacitor") or as a capacitor whose
 value is an expression in `cap_cpara` ("cannot read the value"). No tuned run with the extracted core has been
 made.
 
-Most of the VC wiring is fringe to the substrate. By the extractor's coefficients the VC strips, links and
-bridges on Metal5 (about 5,400 um of edge) account for about 150 fF, the bottom plates of the master bit units
-for about 115 fF, the Metal4 tracks for about 95 fF, the fixed units' TopMetal1 plates and stubs for about
-70 fF and the Metal3 spines and the drop for about 65 fF. The strips trade each switched plate's coupling to
+Most of the VC wiring is fringe to the substrate. By the extractor's area and fringe coefficients, taken as if
+nothing lay below, the VC strips, links and bridges on Metal5 (about 5,700 um of edge) account for at most
+200 fF, the bottom plates of the master bit units for 75 fF, the Metal4 tracks for 95 fF, the fixed units'
+TopMetal1 plates and stubs for 70 fF and the Metal3 spines and the drop for 70 fF. The strips trade each switched plate's coupling to
 ground for coupling to VC at about one for one, so a plate routed with less coupling to ground would need less
 of them. Leaving out the strips under the spines saved only 12 fF on VC after the strips under the tracks were
 sized again, and cost 0.02% of spread, so they stay.
@@ -120,8 +122,9 @@ sized again, and cost 0.02% of spread, so they stay.
   tracks in four transistor channels running to the spines at the right. The VC straps are gone (the strips
   join the bottom plates), the fixed master units have rows of their own, VC's spines and bus line stand apart,
   and the devices on VC share one row. That left 827 fF.
-- With bits 0 to 2 in one row, the tracks of bits 1 and 2 ran 1.64 um apart and coupled 22 fF. The tracks of
-  that row are now on an 8 um pitch (7.3 fF), and the spread is 0.28% to 0.34%.
+- With bits 0 to 2 in one row, the tracks of bits 1 and 2 ran 1.64 um apart and coupled 22 fF, which codes with
+  both bits on read as 44 fF. On an 8 um pitch (7.3 fF) the spread was 0.28% to 0.34%, and 0.56% taken as a
+  range. The tracks of those rows are now on a 14 um pitch, which costs 53 fF more on VC.
 - Moving the slave bits' Metal4 tracks up their channel, away from the VC strips, changed bit 4's error from
   −1 fF to +74 fF (slave larger). The slave's tracks are back in the lowest free places.
 - The bench first named a node `cm`, which ngspice also took for the vector `cm` of the AC plot.
