@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/daybreak.toml
 
-.PHONY: all deps build cosim synth netlists test lock signoff clean
+.PHONY: all deps build cosim synth netlists test lock signoff crossings review-runs mismatch clean
 
 all: build
 
@@ -27,6 +27,22 @@ lock: deps build
 
 signoff: build
 	signoff run $(CONFIG)
+
+# slow devices against fast passives and the reverse, mixed processes, both ends of supply and
+# temperature; outside CI, about 20 minutes on 4 cores
+CROSSINGS := ss_lowrc_lv_cold,ss_lowrc_lv_hot,ss_lowrc_hv_cold,ss_lowrc_hv_hot,ff_highrc_lv_cold,ff_highrc_lv_hot,ff_highrc_hv_cold,ff_highrc_hv_hot,sf_lv_cold,sf_lv_hot,fs_lv_cold,fs_lv_hot
+
+crossings: deps build
+	signoff sim crossings/crossings.toml tuned reference comparator_threshold bank_match --corner $(CROSSINGS) -j 4 --out build/crossings
+
+# the design review's runs on switch resistance, edge skew and reference impedance
+review-runs: deps build
+	signoff sim $(CONFIG) switch_rc edge_skew source_impedance --corner tt,ss_cold,ff_hot -j 2 --out build/review-runs
+
+# the mismatch rows again with another draw (make mismatch SEED=2)
+SEED ?= 1
+mismatch: deps build
+	signoff sim $(CONFIG) core_mismatch resistor_mismatch --corner ss_cold --samples 20 --seed $(SEED) -j 2 --out build/mismatch-$(SEED)
 
 test: deps build
 	$(PYTHON) -m pytest -q tests

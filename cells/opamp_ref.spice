@@ -8,18 +8,18 @@ XMND2 PDI PDB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 
 * INPUT STAGE
 XM5 TAIL PBIAS VDD VDD sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u            $ 2 units, 10 uA
-XM1 N1 INN TAIL VDD sg13_lv_pmos w=32u l=2u ng=8 as=10.88p ad=10.88p ps=69.44u pd=69.44u          $ 64 um2 for 0.4 mV offset
-XM2 N2 INP TAIL VDD sg13_lv_pmos w=32u l=2u ng=8 as=10.88p ad=10.88p ps=69.44u pd=69.44u
-XM3 N1 N1 VSS VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u                 $ long, low gm for offset
-XM4 N2 N1 VSS VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM1 N1 INN TAIL VDD sg13_lv_pmos w=64u l=2u ng=16 as=21.76p ad=21.76p ps=138.9u pd=138.9u      $ 128 um2, 0.27 mV pair sigma
+XM2 N2 INP TAIL VDD sg13_lv_pmos w=64u l=2u ng=16 as=21.76p ad=21.76p ps=138.9u pd=138.9u
+XM3 N1 N1 VSS VSS sg13_lv_nmos w=12u l=12u ng=2 as=4.08p ad=4.08p ps=25.36u pd=25.36u          $ 144 um2; at 16 um2 the mirror set two thirds of the offset
+XM4 N2 N1 VSS VSS sg13_lv_nmos w=12u l=12u ng=2 as=4.08p ad=4.08p ps=25.36u pd=25.36u
 
 * OUTPUT STAGE
-XM6 OUT N2 VSS VSS sg13_lv_nmos w=16u l=4u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u             $ 4 x M4 for zero systematic offset
+XM6 OUT N2 VSS VSS sg13_lv_nmos w=19u l=4u ng=4 as=6.46p ad=6.46p ps=40.72u pd=40.72u          $ short for a small load on N2; W set for near-zero systematic offset over corners
 XM7 OUT PBIAS VDD VDD sg13_lv_pmos w=8u l=1u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u            $ 4 units, 20 uA
 
 * COMPENSATION
 XRZ N2 NZ VSS rppd w=0.5u l=9.3u b=0 m=1           $ 5 k, about 1/gm of M6
-XCC NZ OUT cap_cmim w=36u l=36u                    $ 1.95 pF
+XCC NZ OUT cap_cmim w=52u l=52u                    $ 4.1 pF, for the slower mirror pole
 XCW1 N2 VSS cparasitic c=10f
 XCW2 OUT VSS cparasitic c=10f
 

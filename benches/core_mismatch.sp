@@ -1,0 +1,151 @@
+core with one mismatch draw: comparator offset, master against slave bank, ramp current
+.include $ROOT/cells/tuner.spice
+.include $ROOT/cells/core.spice
+.param vref1_level = 0.4
+
+* SUPPLY, BIAS AND REFERENCES THROUGH 100 OHM
+Vdd vdd 0 {vdd}
+Vpd pd 0 0
+Xbias nbias pbias pd vdd 0 bias
+Vcmsrc vcm_src 0 0.6
+Rcm vcm_src vcm 100
+Vr1src vref1_src 0 {vref1_level}
+Rr1 vref1_src vref1 100
+Vr2src vref2_src 0 0.2112
+Rr2 vref2_src vref2 100
+
+* LOGIC PINS THROUGH 50 OHM
+* The netlist holds the comparator's test, master at code 9 and RAMP_INT low so that VC holds, because
+* each reset of the search restores it. The capacitance runs first, by alter, with RAMP_INT high so that
+* M1's drain and the steering switch load VC as in a ramp. RAMP_RST stays low throughout.
+Vtune tune_src 0 {vdd}
+Rtune tune_src tune_en 50
+Vint int_src 0 0
+Rint int_src ramp_int 50
+Vrst rst_src 0 0
+Rrst rst_src ramp_rst 50
+Vclk clk_src 0 pulse(0 {vdd} 48n 1n 1n 30n 200n)
+Rclk clk_src cmp_clk 50
+Ccmpout cmp_out 0 30f
+Vm0 mcode0 0 {vdd}
+Vm1 mcode1 0 0
+Vm2 mcode2 0 0
+Vm3 mcode3 0 {vdd}
+Vm4 mcode4 0 0
+Vs0 scode0 0 0
+Vs1 scode1 0 0
+Vs2 scode2 0 0
+Vs3 scode3 0 0
+Vs4 scode4 0 0
+
+* SLAVE: COMMON PLATE DRIVEN, VIRTUAL GROUND HELD AT VCM
+Vo1 o1 0 dc 0.6 ac 1
+Vvg vg1 0 0.6
+
+* VC TEST PORT
+* The bench's own switch opens 38 ns before the deciding clock edge, so VC floats on the master bank
+* as the held ramp does.
+Vvc vc_src 0 dc 0.4 ac 1
+Rvc vc_src vc_sw 100
+Svc vc_sw vc hold 0 sw
+Vhold hold 0 pwl(0 1 10n 1 11n 0)
+.model sw sw vt=0.5 vh=0.1 ron=100 roff=1e13
+
+Xcore vcm vref1 vref2 tune_en ramp_int ramp_rst cmp_clk cmp_out mcode0 mcode1 mcode2 mcode3 mcode4
++ scode0 scode1 scode2 scode3 scode4 o1 vg1 nbias pbias vc vdd 0 core
+
+.option method=gear reltol=1e-4
+.save v(cmp_out) v(vdd) v(vref2) v(xcore.xtune.src) i(vvc) i(vvg)
+.control
+op
+let supply = v(vdd)
+set supply = $&supply
+
+* RAMP CURRENT AGAINST VREF2/RN
+* Rn carries the ramp current, so V(SRC)/VREF2 is the current against VREF2 over the sample's own Rn.
+alter vint dc = $supply
+alter vvc dc = 0.5
+op
+let ramp_error_pct = (v(xcore.xtune.src) / v(vref2) - 1) * 100
+print ramp_error_pct
+destroy all
+
+* MASTER AGAINST SLAVE
+let codes = vector(6)
+let codes[0] = 0
+let codes[1] = 9
+let codes[2] = 15
+let codes[3] = 16
+let codes[4] = 24
+let codes[5] = 31
+let cm = vector(6)
+let cs = vector(6)
+let k = 0
+while k < 6
+  let code = codes[k]
+  let b = 0
+  while b < 5
+    let level = floor(code / 2^b) - 2 * floor(code / 2^(b + 1))
+    let volts = level * $supply
+    alter vm$&b dc = $&volts
+    alter vs$&b dc = $&volts
+    let b = b + 1
+  end
+  ac lin 1 100k 100k
+  let zvc = -1 / i(vvc)
+  let cm[k] = -1 / (2 * pi * 100k * imag(zvc))
+  let cs[k] = imag(i(vvg)) / (2 * pi * 100k)
+  let k = k + 1
+end
+let diff = cs - cm
+let offset = mean(diff)
+let ratio = cm / cs
+let bank = (diff - offset) / cs * 100
+let ratio0 = ratio[0]
+let ratio9 = ratio[1]
+let ratio15 = ratio[2]
+let ratio16 = ratio[3]
+let ratio24 = ratio[4]
+let ratio31 = ratio[5]
+let bank0_pct = bank[0]
+let bank9_pct = bank[1]
+let bank15_pct = bank[2]
+let bank16_pct = bank[3]
+let bank24_pct = bank[4]
+let bank31_pct = bank[5]
+print ratio0 ratio9 ratio15 ratio16 ratio24 ratio31
+print bank0_pct bank9_pct bank15_pct bank16_pct bank24_pct bank31_pct
+
+* COMPARATOR OFFSET, VC HELD AT 0.4 V ON THE MASTER AT CODE 9
+* Bisection on VREF1's source. Each run keeps this sample's draw. Every vector the loop carries lives in
+* the const plot, since each tran makes a plot of its own.
+setplot const
+set lo = 0.38
+set hi = 0.42
+let n = 0
+while n < 12
+  setplot const
+  let mid = ($lo + $hi) / 2
+  alterparam vref1_level = $&mid
+  reset
+  tran 0.2n 70n
+  let last = length(v(cmp_out)) - 1
+  if v(cmp_out)[last] > v(vdd)[last] / 2
+    set lo = $&mid
+  else
+    set hi = $&mid
+  end
+  setplot const
+  let n = n + 1
+end
+let trip = ($lo + $hi) / 2
+let offset_mv = (0.4 - trip) * 1000
+
+* A trip at the end of the range is no measurement, so it stops the run with an error.
+if abs(offset_mv) > 19.9
+  echo comparator offset outside the search range
+  let offset_mv = offset_outside_search_range
+end
+print offset_mv
+.endc
+.end
