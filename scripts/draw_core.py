@@ -28,11 +28,12 @@ CELLS = ["core", "tuner", "opamp_ref", "comparator", "master_bank", "cap_bank"]
 # ARRAY PITCHES
 UNIT = 6.32                  # 60.9 fF sub-unit
 PITCH_X = 10.0               # 3.7 um between top plates
-PITCH_Y = 17.4
+PITCH_Y = 18.4
 CENTRE_WIDTH = 48.0          # TopMetal2 spines, 8 um apart, and the master switches between the halves
 ISLAND_HEIGHT = 14.0
 SPINE_PITCH = 10.0           # TopMetal2, 2 um wide
 TRACK_PITCH_TM1 = 14.0
+TRACK_CLEAR = 2.68           # first switched track above the plates, its VC strip 1.4 um clear of them
 # height of the VC strip under each bit's switched track, from the extraction (tracking at tt)
 SHIELD = {"0": 3.35, "1": 1.32, "2": 2.60, "3": 2.71, "4": 2.85}
 
@@ -200,11 +201,16 @@ def draw_array(canvas, devices, x0, y0):
     def row_y(row):
         return y0 + sum(heights[:row + 1])
 
+    # rows with master bit units keep O1 out from under them, on a line of its own below the row
+    bit_rows = {row for (row, _), (bank, kind) in plan.items() if bank == "master" and kind.startswith("M")}
+
     def track_y(row, index):
+        if row in bit_rows:
+            return row_y(row) - 5.1 + 0.9 * index
         return row_y(row) - 1.5 - 1.2 * (3 - index)
 
     def tm1_y(row, index):
-        return row_y(row) + UNIT + 1.68 + TRACK_PITCH_TM1 * index
+        return row_y(row) + UNIT + TRACK_CLEAR + TRACK_PITCH_TM1 * index
 
     centre = (slot_x(7) + UNIT + slot_x(8)) / 2
     straps = {"O1": (0.35, 0.3), "VSS": (3.16, 0.6)}     # Metal4 under the row: centre, width
@@ -241,14 +247,15 @@ def draw_array(canvas, devices, x0, y0):
         end = ends.get(y, (x, width))[0]
         ends[y] = (max(end, x) if half == "left" else min(end, x), width)
 
-    # VC keeps the lowest track with a free one above it; slave plates keep clear of the O1 strap above
+    # VC keeps the lowest track with VSS above it, away from VG1; slave bits keep the lowest tracks
     for row, slot, top, bottom, side in placed:
         if not top.startswith("XMAST/M"):
             names = tracks.setdefault((row, "left" if slot < 8 else "right"), [])
             if top not in names:
                 names.append(top)
     for key, names in tracks.items():
-        others = [n for n in names if n != "VC"]
+        rank = ["VSS", "VG1"] if "VC" in names else ["VG1", "VSS"]
+        others = sorted((n for n in names if n != "VC"), key=lambda n: (rank.index(n) + 1 if n in rank else 0))
         if len(names) > 4 or ("VC" in names and len(others) > 2):
             raise SystemExit(f"too many top-plate nets in half-row {key}")
         slots = [2, 3] if "VC" in names else [0, 1, 2, 3]
@@ -269,9 +276,16 @@ def draw_array(canvas, devices, x0, y0):
             continue
 
         strap, width = straps[bottom]
+        if bottom == "O1" and row in bit_rows:
+            # a Metal5 tab takes the bottom plate down to O1's line, clear of the top plate's drop
+            strap = -1.5
+            canvas.box("m5", x + 0.1, y - 0.5, x + 1.1, y - 1.75)
+            for dx in (0.35, 0.85):
+                canvas.square("v4", x + dx, y + strap, 0.19)
+        else:
+            for k in range(6):
+                canvas.square("v4", middle - 1.25 + k * 0.5, y + strap, 0.19)
         reach(bottom, half, y + strap, x + (UNIT + 1.0 if half == "left" else -1.0), width)
-        for k in range(6):
-            canvas.square("v4", middle - 1.25 + k * 0.5, y + strap, 0.19)
 
         ty = track_y(row, tracks[row, half][top])
         reach(top, half, ty, x + (UNIT + 1.0 if half == "left" else -1.0))
@@ -511,9 +525,9 @@ def route(canvas, channels, array, bus_top, spine_x0, ports):
     reach = {net: [] for net in global_nets}
 
     # BUS UNDER THE ARRAY
-    # VC takes the top line, apart from the rest, and drops at the left straight to its one channel
+    # VC takes the top line, apart from the rest with VSS next, and drops at the left straight to its one channel
     link = min(c["left"] for c in channels) - 2.0
-    for i, net in enumerate(bus_nets):
+    for i, net in enumerate(sorted(bus_nets, key=lambda n: n != "VSS")):
         y = bus_top - 0.5 - (0.0 if net == "VC" else 2.0 + i * TRACK)
         xs = [array["side_x"][net]["left"]] if net in array["side_x"] else []
         xs += [x for x, _ in array["down"].get(net, [])]
