@@ -111,12 +111,11 @@ def master_bank(parasitic_units):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--parasitic-units", type=float, default=6.41,
-                        help="VC parasitic outside the bank, in sub-units. With the first reset switch, "
-                             "typical tuned runs held the ramp 0.17 mV past VREF1 at the code above the lock "
-                             "with 6.2, 1.2 mV with 5.77, and 2.5 mV, the middle of the code, with 5.25. The "
-                             "wider reset switch adds 1.16 sub-units on VC (1.05 percent less ramp at code 31, "
-                             "reference bench at typical)")
+    parser.add_argument("--parasitic-units", type=float, default=16.69,
+                        help="VC parasitic outside the bank, in sub-units. Taken from the extracted core at "
+                             "commit 35ef652 with this bank: core_track at typical read slave minus master as +128.5 fF with "
+                             "17.31 and +90.3 fF, the designed 1.5 units, with 16.69. The schematic alone, "
+                             "with the first reset switch, wanted about 5.25 and with the wider one 6.41")
     parser.add_argument("--out", default=str(Path(__file__).resolve().parent.parent / "cells"))
     args = parser.parse_args()
     out = Path(args.out)
