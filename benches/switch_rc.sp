@@ -11,7 +11,7 @@ Vs2 s2 0 0
 Vs3 s3 0 0
 Vs4 s4 0 0
 Xslave out vg vcm s0 s1 s2 s3 s4 vdd 0 cap_bank
-.save i(vvg)
+.save i(vvg) v(vdd)
 .control
 op
 let supply = v(vdd)

@@ -57,7 +57,9 @@ def slave_bank():
 
     for bit in range(BITS):
         scale = 2 ** bit
-        on_n, on_p = 1.25 * scale, 1.25 * scale
+        # 1.25 um per LSB, plus 0.4 um because the narrow low bits lose drive to the narrow-width effect
+        # (bit 0 at 1.25 um held 2.29 ns against 1.89 ns for bit 4, switch_rc at ss_cold)
+        on_n = on_p = 1.25 * scale + 0.4
         off_n, off_p = max(0.3, 0.6 * scale), max(0.3, 0.6 * scale)
         lines += ["", f"* BIT {bit}"]
         inverters(lines, bit, 0.5 + 0.25 * scale, 1.0 + 0.5 * scale)
