@@ -42,7 +42,7 @@ review-runs: deps build
 # the mismatch rows again with another draw (make mismatch SEED=2)
 SEED ?= 1
 mismatch: deps build
-	signoff sim $(CONFIG) core_mismatch resistor_mismatch --corner ss_cold --samples 20 --seed $(SEED) -j 2 --out build/mismatch-$(SEED)
+	signoff sim $(CONFIG) core_mismatch resistor_mismatch kit_draws --corner ss_cold --samples 20 --seed $(SEED) -j 2 --out build/mismatch-$(SEED)
 
 test: deps build
 	$(PYTHON) -m pytest -q tests
