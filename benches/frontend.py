@@ -114,10 +114,30 @@ def read_values(log, names):
     return {name: found[name.lower()] for name in names}
 
 
-def references():
+class VcmSource:
+    """VCM's source as the system presents it: a DC resistance, and a decoupling capacitor at the pin or none."""
+
+    def __init__(self, ohm=100.0, farad=0.0):
+        if ohm < 0 or farad < 0:
+            raise BenchError(f"VCM source of {ohm} ohm and {farad} F is not a source")
+        self.ohm = ohm
+        self.farad = farad
+
+    def lines(self):
+        # a stiff source is a milliohm, since ngspice refuses a resistor of zero
+        lines = [f"Rcm vcm_src vcm {max(self.ohm, 1e-3):.6g}"]
+        if self.farad:
+            lines.append(f"Ccm vcm 0 {self.farad:.6g} ic={VCM}")
+        return lines
+
+
+BENCH_VCM = VcmSource()
+
+
+def references(vcm=BENCH_VCM):
     return "\n".join([
-        "* REFERENCES, EACH THROUGH 100 OHM",
-        f"Vcmsrc vcm_src 0 {VCM}", "Rcm vcm_src vcm 100",
+        "* REFERENCES, EACH THROUGH 100 OHM, VCM AS GIVEN",
+        f"Vcmsrc vcm_src 0 {VCM}", *vcm.lines(),
         f"Vr1src vref1_src 0 {VREF1}", "Rr1 vref1_src vref1 100",
         f"Vr2src vref2_src 0 {VREF2}", "Rr2 vref2_src vref2 100",
     ])
@@ -136,29 +156,15 @@ def adc_load():
     return "\n".join(["* ADC LOAD", "Cadc vout 0 2p", "Radc vout adc 1k", "Csample adc 0 5p"])
 
 
-def clock(vdd, start=0.0):
-    period = 1 / CLOCK_HZ
-    return "\n".join([
-        "* CLOCK THROUGH 50 OHM, 1 NS EDGES",
-        f"Vclksrc clk_src 0 pulse(0 {vdd} {start} 1n 1n {period / 2 - 1e-9:.6g} {period:.6g})",
-        "Rclk clk_src clk 50",
-    ])
-
-
-def pd_source(vdd, edges):
-    """PD from the bench through 50 ohm; edges is a list of (time, high) pairs, starting high.
-
-    Vpdstep, in series and at 0 V, lets a control script move PD while a run is paused. Its step would have no
-    edge at all, so 10 pF of pin and trace behind the 50 ohm gives every PD edge a 0.5 ns time constant.
-    """
+def pd_line(vdd, edges):
+    """PD's source in the lock deck; edges is a list of (time, high) pairs, starting high."""
     points = [f"0 {vdd}"]
     level = vdd
     for time, high in edges:
         new = vdd if high else 0.0
         points += [f"{time:.6g} {level}", f"{time + 1e-9:.6g} {new}"]
         level = new
-    return "\n".join(["* POWER-DOWN", f"Vpdsrc pd_base 0 pwl({' '.join(points)})", "Vpdstep pd_src pd_base dc 0",
-                      "Rpd pd_src pd 50", "Cpd pd 0 10p"])
+    return f"Vpdsrc pd_base 0 pwl({' '.join(points)})"
 
 
 def code_held(code, vdd):
@@ -190,7 +196,7 @@ def held_analog(corner, code):
     ])
 
 
-def held_deck(corner, title, code, signal, control, options=(), leapfrog=None):
+def held_deck(corner, title, code, signal, control, options=(), leapfrog=None, vcm=BENCH_VCM):
     """Deck of the analog macro with the locked code held and the tuner off; leapfrog swaps in another ladder."""
     parents = PARENTS[:-2]
     ladder = []
@@ -201,7 +207,7 @@ def held_deck(corner, title, code, signal, control, options=(), leapfrog=None):
         f"{title} at {corner.name}, code {code}",
         includes(corner, parents), *ladder, *options,
         f"Vdd vdd 0 {corner.vdd}",
-        references(), half_bridge(signal), adc_load(),
+        references(vcm), half_bridge(signal), adc_load(),
         held_analog(corner, code),
         ".control", *control, ".endc", ".end",
     ]) + "\n"
@@ -222,20 +228,49 @@ def until_lock(vdd, stop, settle, step="5n"):
     ]
 
 
-def lock_deck(corner, pd_edges, run_lines, signal="0", save=(), record="lock.dat"):
-    """Whole macro with its logic: supply ramped with PD high, PD moved as given, then run_lines."""
+def edit_deck(text, corner, lines=(), control=None, parents=PARENTS):
+    """A plain deck made ready for the corner: its cell includes and d_cosim model give way to the corner's
+    netlists and the given parents, each given line takes the place of the deck's line of the same name (or
+    goes in ahead of the control block), and control, if given, replaces the control block."""
+    deck = text.splitlines()
+    if not deck or deck[0].startswith((".", "*")) or not deck[0].strip():
+        raise BenchError("a deck must begin with its title line")
+    kept = [line for line in deck[1:] if not line.lower().startswith((".include $root/cells/",
+                                                                      ".model daybreak_ctrl "))]
+    body = [deck[0], includes(corner, parents)] + kept
+
+    def key(line):
+        fields = line.split()
+        return fields[0].lower() if fields and not line.startswith(("*", "+")) else None
+
+    if ".control" not in body or ".endc" not in body:
+        raise BenchError("the deck has no control block")
+
+    for line in lines:
+        places = [i for i, old in enumerate(body) if key(old) == key(line)]
+        if len(places) > 1:
+            raise BenchError(f"the deck holds {key(line)} more than once")
+        if places:
+            body[places[0]] = line
+        else:
+            body.insert(body.index(".control"), line)
+
+    if control is not None:
+        body[body.index(".control") + 1:body.index(".endc")] = list(control)
+
+    text = "\n".join(body) + "\n"
+    if "$ROOT" in text:
+        raise BenchError("the deck still names $ROOT")
+    return text
+
+
+LOCK_DECK = ROOT / "benches" / "lock.sp"
+
+
+def lock_deck(corner, pd_edges, run_lines, signal="0", save=(), record="lock.dat", vcm=BENCH_VCM):
+    """The plain lock deck at the corner: PD moved as given, then run_lines, then the saved nodes written."""
     vdd = corner.vdd
-    saves = " ".join(["v(locked)", "v(vout)", "v(pd)", "i(vdd)"] + [f"v(code{b})" for b in range(BITS)]
-                     + list(save))
-    parts = [
-        f"daybreak lock at {corner.name}",
-        includes(corner),
-        ".option reltol=1e-3",
-        f"Vdd vdd_src 0 pwl(0 0 0.5u {vdd})", "Rvdd vdd_src vdd 0.1",
-        references(), half_bridge(signal), adc_load(), clock(vdd), pd_source(vdd, pd_edges),
-        f"Xmacro {MACRO_PINS} daybreak",
-        ".control", f"save {saves}", *run_lines,
-        "set wr_singlescale", "set wr_vecnames", f"wrdata {record} " + saves,
-        ".endc", ".end",
-    ]
-    return "\n".join(parts) + "\n"
+    saves = " ".join(["v(locked)"] + [f"v(code{b})" for b in range(BITS)] + list(save))
+    lines = [f"Vsig vsig 0 {signal}", pd_line(vdd, pd_edges), *vcm.lines()]
+    control = [f"save {saves}", *run_lines, "set wr_singlescale", "set wr_vecnames", f"wrdata {record} {saves}"]
+    return edit_deck(LOCK_DECK.read_text(), corner, lines, control)

@@ -58,10 +58,11 @@ def summarise(table, vdd, release_s):
     return Lock(code, (locked_at - release_s) * 1e6, vc_lock, vc_above, table)
 
 
-def run_lock(corner, settle_s=0.5e-6, signal="0", save=()):
+def run_lock(corner, settle_s=50e-9, signal="0", save=(), vcm=frontend.BENCH_VCM):
+    """A lock from power-up whose record ends settle_s after LOCKED rises."""
     stop = RELEASE_S + LONGEST_LOCK_S + settle_s
     deck = frontend.lock_deck(corner, [(RELEASE_S, False)], frontend.until_lock(corner.vdd, stop, settle_s),
-                              signal=signal, save=(VC, STROBE) + tuple(save))
+                              signal=signal, save=(VC, STROBE) + tuple(save), vcm=vcm)
     frontend.run(corner, "lock", deck)
     table = frontend.read_table(corner.folder / "lock.dat")
     return summarise(table, corner.vdd, RELEASE_S)

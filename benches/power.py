@@ -13,7 +13,7 @@ SETTLE_S = 3.0e-6
 
 def main():
     corner = frontend.Corner()
-    result = lock.run_lock(corner, settle_s=SETTLE_S)
+    result = lock.run_lock(corner, settle_s=SETTLE_S, save=("i(vdd)",))
     time = result.table["time"]
     current = -measure.average(time, result.table["i(vdd)"], time[-1] - 1.0e-6, time[-1])
     analog_mw = current * corner.vdd * 1e3

@@ -12,7 +12,7 @@ STOP_S = 6.0e-6
 
 def main():
     corner = frontend.Corner()
-    deck = frontend.lock_deck(corner, [], [f"tran 5n {STOP_S:.6g} uic"], save=("v(xmacro.clk_gated)",),
+    deck = frontend.lock_deck(corner, [], [f"tran 5n {STOP_S:.6g} uic"], save=("i(vdd)",),
                               record="powerdown.dat")
     frontend.run(corner, "powerdown", deck)
     table = frontend.read_table(corner.folder / "powerdown.dat")

@@ -11,7 +11,7 @@ import measure
 
 TONE_HZ = 20e3
 OUTPUT_PP = 0.300
-PERIODS = 5
+PERIODS = 3                  # the first period takes the start-up, the last two are analysed
 ANALYSED = 2
 
 

@@ -10,15 +10,15 @@ import lock
 import measure
 
 
-def ac_deck(corner, code, record="ac", leapfrog=None):
+def ac_deck(corner, code, record="ac", leapfrog=None, vcm=frontend.BENCH_VCM):
     control = ["save v(vout)", "ac dec 100 1k 2meg", "let gain = vm(vout)",
                "set wr_singlescale", "set wr_vecnames", f"wrdata {record}.dat gain"]
-    return frontend.held_deck(corner, "daybreak tuned AC", code, "dc 0 ac 1", control, leapfrog=leapfrog)
+    return frontend.held_deck(corner, "daybreak tuned AC", code, "dc 0 ac 1", control, leapfrog=leapfrog, vcm=vcm)
 
 
-def corner_and_gain(corner, code, record="ac", leapfrog=None):
+def corner_and_gain(corner, code, record="ac", leapfrog=None, vcm=frontend.BENCH_VCM):
     """-3 dB corner in kHz and gain at 10 kHz in dB of the macro with the code held."""
-    frontend.run(corner, record, ac_deck(corner, code, record, leapfrog))
+    frontend.run(corner, record, ac_deck(corner, code, record, leapfrog, vcm))
     table = frontend.read_table(corner.folder / f"{record}.dat")
     freq = table["frequency"]
     # gain from the half-bridge's Thevenin voltage, which moves by half of the lower arm's source
@@ -26,11 +26,10 @@ def corner_and_gain(corner, code, record="ac", leapfrog=None):
     return measure.corner_hz(freq, gain_db, 10e3) / 1e3, measure.gain_at(freq, gain_db, 10e3)
 
 
-def main():
-    corner = frontend.Corner()
-    result = lock.run_lock(corner)
+def report(corner, vcm=frontend.BENCH_VCM):
+    result = lock.run_lock(corner, vcm=vcm)
 
-    fc_khz, gain_db = corner_and_gain(corner, result.code)
+    fc_khz, gain_db = corner_and_gain(corner, result.code, vcm=vcm)
 
     print(f"code = {result.code}")
     print(f"lock_us = {result.lock_us:.4g}")
@@ -39,6 +38,11 @@ def main():
         print(f"vc_above_mv = {result.vc_above_mv:.4g}")
     print(f"gain_db = {gain_db:.4f}")
     print(f"fc_khz = {fc_khz:.4f}")
+    return result.code
+
+
+def main():
+    report(frontend.Corner())
 
 
 if __name__ == "__main__":

@@ -13,8 +13,8 @@ import measure
 FIRST_RELEASE_S = 1.0e-6
 HOLD_S = 0.2e-6              # locked time before PD is asserted again
 PULSE_S = 1.0e-6             # PD pulse
-MID_TUNE_S = 6.0e-6          # after the second release, past the bias wait
-SETTLE_S = 4.0e-6            # record kept after the last lock
+MID_TUNE_S = 5.0e-6          # after the second release, four tuning steps past the bias wait
+TAIL_S = 2.0e-6              # record kept after the last lock, past the hump of the code change
 LIMIT_S = 80e-6              # a run that has not locked by then fails
 SENSOR_OFFSET = "dc 0.02"    # bridge off balance, so VOUT settles 0.1 V above VCM
 CLOCK_GATED = "v(xmacro.clk_gated)"
@@ -34,7 +34,7 @@ def script(vdd):
     lines += pause(MID_TUNE_S)
     lines += [f"alter vpdstep dc = {vdd}"] + pause(PULSE_S) + ["alter vpdstep dc = 0"]
     lines += ["delete all", f"stop when v(locked) > {high}", "resume"]
-    lines += pause(SETTLE_S)
+    lines += pause(TAIL_S)
     return lines
 
 
@@ -67,11 +67,18 @@ def edges_while(time, value, level, windows):
     return sum(1 for i in rising if any(a <= time[i + 1] <= b for a, b in windows))
 
 
+def final_vout(corner, code):
+    """VOUT at DC with the code held, the value that the wake-up settles to."""
+    control = ["op", "let final_vout = v(vout)", "print final_vout"]
+    deck = frontend.held_deck(corner, "daybreak settled output", code, SENSOR_OFFSET, control)
+    return frontend.read_values(frontend.run(corner, "final", deck), ["final_vout"])["final_vout"]
+
+
 def main():
     corner = frontend.Corner()
     vdd = corner.vdd
     deck = frontend.lock_deck(corner, [(FIRST_RELEASE_S, False)], script(vdd), signal=SENSOR_OFFSET,
-                              save=(CLOCK_GATED,), record="wake.dat")
+                              save=(CLOCK_GATED, "v(vout)", "v(pd)"), record="wake.dat")
     frontend.run(corner, "wake", deck)
     table = frontend.read_table(corner.folder / "wake.dat")
     time = table["time"]
@@ -89,7 +96,7 @@ def main():
         raise frontend.BenchError("the tune meant to be cut short locked before the second pulse")
     last, locked_at = lock_after(table, vdd, found[2], time[-1])
 
-    final = float(table["v(vout)"][-1])
+    final = final_vout(corner, last)
     settled = measure.settle_time(time, table["v(vout)"], found[2], final, 0.01)
     wake = max(locked_at - found[2], settled)
 
@@ -103,6 +110,7 @@ def main():
     print(f"settle_us = {settled * 1e6:.4g}")
     print(f"pd_clock_edges = {clock_edges}")
     print(f"wake_us = {wake * 1e6:.4g}")
+    print(f"tail_error_mv = {(table['v(vout)'][-1] - final) * 1e3:.3g}")
 
 
 if __name__ == "__main__":

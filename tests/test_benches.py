@@ -11,6 +11,7 @@ import lock  # noqa: E402
 import logic_power  # noqa: E402
 import measure  # noqa: E402
 import stability  # noqa: E402
+import tuned_vcm  # noqa: E402
 import wake  # noqa: E402
 
 VDD = 1.2
@@ -162,3 +163,98 @@ def test_worst_leakage_divides_by_each_view_supply():
 def test_worst_leakage_needs_a_view():
     with pytest.raises(frontend.BenchError):
         logic_power.worst_current({})
+
+
+# PLAIN DECKS MADE READY FOR A CORNER
+
+@pytest.fixture
+def corner(monkeypatch, tmp_path):
+    for name, value in {"CORNER": "ss_cold", "VDD": "1.08", "TEMP": "-40", "HEADER": "/x/header.spice",
+                        "NETLIST": "/x/cells.spice", "DIR": str(tmp_path)}.items():
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    return frontend.Corner()
+
+
+PLAIN = """bench title
+.include $ROOT/cells/core.spice
+.model daybreak_ctrl d_cosim simulation="$ROOT/build/cosim/daybreak_cosim.so" delay=0.3n
+* REFERENCES
+Rcm vcm_src vcm 100
+Vsig vsig 0 0
+.control
+tran 1n 1u
+.endc
+.end
+"""
+
+
+def test_edit_puts_each_line_in_place_of_its_namesake(corner):
+    text = frontend.edit_deck(PLAIN, corner, ["Rcm vcm_src vcm 1k", "Ccm vcm 0 1n"], parents=["tuner"])
+    lines = text.splitlines()
+    assert lines[0] == "bench title"
+    assert "Rcm vcm_src vcm 1k" in lines and "Rcm vcm_src vcm 100" not in lines
+    assert lines.index("Ccm vcm 0 1n") == lines.index(".control") - 1
+    assert "tran 1n 1u" in lines
+
+
+def test_edit_swaps_the_cell_includes_for_the_corner_and_parents(corner):
+    text = frontend.edit_deck(PLAIN, corner, parents=["tuner", "leapfrog"])
+    assert "$ROOT" not in text
+    assert ".include /x/header.spice" in text and ".include /x/cells.spice" in text
+    assert text.count(".include") == 4
+    assert "cells/core.spice" not in text and "cells/leapfrog.spice" in text
+
+
+def test_edit_replaces_the_control_block(corner):
+    lines = frontend.edit_deck(PLAIN, corner, control=["op", "print v(vcm)"], parents=[]).splitlines()
+    assert lines[lines.index(".control") + 1:lines.index(".endc")] == ["op", "print v(vcm)"]
+
+
+@pytest.mark.parametrize("text", ["", "* no title\nR1 a 0 1\n", ".include x\n", "title\nR1 a 0 1\n"])
+def test_edit_refuses_a_deck_without_title_or_control(corner, text):
+    with pytest.raises(frontend.BenchError):
+        frontend.edit_deck(text, corner, control=["op"], parents=[])
+
+
+def test_edit_refuses_a_name_the_deck_holds_twice(corner):
+    with pytest.raises(frontend.BenchError):
+        frontend.edit_deck(PLAIN + "Rcm a b 1\n", corner, ["Rcm vcm_src vcm 1k"], parents=[])
+
+
+def test_lock_deck_feeds_vcm_as_given(corner):
+    text = frontend.lock_deck(corner, [(1e-6, False)], ["tran 5n 1u uic"], vcm=frontend.VcmSource(500, 1e-9))
+    assert "Rcm vcm_src vcm 500\n" in text and "Ccm vcm 0 1e-09 ic=0.6\n" in text
+    assert "Vpdsrc pd_base 0 pwl(0 1.08 1e-06 1.08 1.001e-06 0.0)" in text
+    assert text.startswith("daybreak lock") and "Xmacro vin vout vcm" in text
+    assert "Ccm" not in frontend.lock_deck(corner, [], ["tran 5n 1u uic"])
+
+
+def test_pd_line_steps_at_each_edge():
+    line = frontend.pd_line(1.2, [(1e-6, False), (3e-6, True)])
+    assert line == "Vpdsrc pd_base 0 pwl(0 1.2 1e-06 1.2 1.001e-06 0.0 3e-06 0.0 3.001e-06 1.2)"
+
+
+# VCM SOURCE
+
+def test_a_stiff_vcm_source_is_a_milliohm():
+    assert frontend.VcmSource(0).lines() == ["Rcm vcm_src vcm 0.001"]
+
+
+@pytest.mark.parametrize("ohm, farad", [(-1, 0), (100, -1e-9)])
+def test_a_negative_vcm_source_fails(ohm, farad):
+    with pytest.raises(frontend.BenchError):
+        frontend.VcmSource(ohm, farad)
+
+
+def test_tuned_vcm_takes_the_worst_source_unless_a_sweep_names_one():
+    worst = tuned_vcm.source({})
+    assert (worst.ohm, worst.farad) == (tuned_vcm.WORST_VCM.ohm, tuned_vcm.WORST_VCM.farad)
+    swept = tuned_vcm.source({"SIGNOFF_VCM_OHM": "1000.0", "SIGNOFF_VCM_FARAD": "2e-10"})
+    assert (swept.ohm, swept.farad) == (1000.0, 2e-10)
+
+
+@pytest.mark.parametrize("environ", [{"SIGNOFF_VCM_OHM": "1k"}, {"SIGNOFF_VCM_FARAD": ""},
+                                     {"SIGNOFF_VCM_OHM": "-100"}])
+def test_tuned_vcm_refuses_a_garbled_source(environ):
+    with pytest.raises(frontend.BenchError):
+        tuned_vcm.source(environ)
