@@ -8,7 +8,7 @@ import lock
 import logic_power
 import measure
 
-SETTLE_S = 3.0e-6
+SETTLE_S = 1.5e-6            # the supply current settles within 0.25 us of LOCKED; the last 1 us is averaged
 
 
 def main():
