@@ -176,7 +176,6 @@ def code_held(code, vdd):
     return "\n".join(lines)
 
 
-MACRO_PINS = ("vin vout vcm vref1 vref2 clk pd locked code0 code1 code2 code3 code4 vdd 0")
 ANALOG_PINS = ("vin vout vcm vref1 vref2 clk pd clkg tune_en ramp_int ramp_rst cmp_clk cmp_out "
                "mcode0 mcode1 mcode2 mcode3 mcode4 scode0 scode1 scode2 scode3 scode4 vdd 0")
 
