@@ -38,17 +38,28 @@ def script(vdd):
     return lines
 
 
+def crossings(time, value, level, rising):
+    """Times at which value crosses level in one direction, interpolated inside the time step.
+
+    A PD release and the first gated clock edge after it can share one time step, so both are timed within
+    the step, never at its end."""
+    if rising:
+        steps = np.nonzero((value[:-1] < level) & (value[1:] >= level))[0]
+    else:
+        steps = np.nonzero((value[:-1] >= level) & (value[1:] < level))[0]
+    share = (level - value[steps]) / (value[steps + 1] - value[steps])
+    return [float(t) for t in time[steps] + share * (time[steps + 1] - time[steps])]
+
+
 def releases(time, pd, vdd):
     """Times at which PD falls through mid-supply."""
-    falling = np.nonzero((pd[:-1] >= vdd / 2) & (pd[1:] < vdd / 2))[0]
-    return [float(time[i + 1]) for i in falling]
+    return crossings(time, pd, vdd / 2, rising=False)
 
 
 def assertions(time, pd, vdd, after):
     """Times at which PD rises through mid-supply after a given time. PD starts from 0 V with the supply and
     the pin's capacitance, so its first rise is part of power-up and is left out by 'after'."""
-    rising = np.nonzero((pd[:-1] < vdd / 2) & (pd[1:] >= vdd / 2))[0]
-    return [float(time[i + 1]) for i in rising if time[i + 1] > after]
+    return [t for t in crossings(time, pd, vdd / 2, rising=True) if t > after]
 
 
 def lock_after(table, vdd, release, end):
@@ -63,8 +74,7 @@ def lock_after(table, vdd, release, end):
 
 def edges_while(time, value, level, windows):
     """Rising edges of value through level inside any of the windows."""
-    rising = np.nonzero((value[:-1] < level) & (value[1:] >= level))[0]
-    return sum(1 for i in rising if any(a <= time[i + 1] <= b for a, b in windows))
+    return sum(1 for t in crossings(time, value, level, rising=True) if any(a <= t <= b for a, b in windows))
 
 
 def final_vout(corner, code):

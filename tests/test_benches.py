@@ -97,6 +97,25 @@ def test_edges_while_counts_only_inside_the_windows():
     assert wake.edges_while(time, clock, VDD / 2, [(3.9e-6, 4.1e-6), (7.9e-6, 8.6e-6)]) == 1
 
 
+def test_an_edge_in_the_release_step_counts_only_if_it_comes_first():
+    # PD falls through 0.6 V a tenth into the step from 1 us to 2 us
+    time = np.array([0.0, 1e-6, 2e-6, 3e-6])
+    pd = np.array([VDD, 0.66, 0.06, 0.0])
+    later = np.array([0.0, 0.0, 0.9, VDD])       # crosses 0.6 V two thirds into the step
+    earlier = np.array([0.0, 0.58, VDD, VDD])    # crosses 0.6 V a thirtieth into the step
+    release = wake.releases(time, pd, VDD)[0]
+    assert release == pytest.approx(1.1e-6)
+    assert wake.edges_while(time, later, VDD / 2, [(0.0, release)]) == 0
+    assert wake.edges_while(time, earlier, VDD / 2, [(0.0, release)]) == 1
+
+
+def test_crossings_are_interpolated_both_ways():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 1.0, 0.0, 1.0])
+    assert wake.crossings(time, value, 0.25, rising=True) == pytest.approx([0.25, 2.25])
+    assert wake.crossings(time, value, 0.25, rising=False) == pytest.approx([1.75])
+
+
 def test_lock_after_fails_when_the_lock_comes_too_late():
     table = code_table(5, 1001)
     table["time"] = np.linspace(0, 10e-6, 1001)
