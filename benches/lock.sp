@@ -6,9 +6,7 @@ daybreak lock from power-up, whole macro with its logic
 .include $ROOT/cells/daybreak_logic.spice
 .include $ROOT/cells/daybreak.spice
 .model daybreak_ctrl d_cosim simulation="$ROOT/build/cosim/daybreak_cosim.so" delay=0.3n
-* XSPICE devices cut trtol to 1 by default, which doubles the points at every clock edge; 3 moves the held
-* ramp by under 0.1 mV against a run at reltol=1e-4.
-.option reltol=1e-3 xtrtol=3
+.option reltol=1e-3
 .csparam half = {vdd/2}
 
 * SUPPLY, RAMPED WITH PD HIGH
