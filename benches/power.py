@@ -8,12 +8,12 @@ import lock
 import logic_power
 import measure
 
-SETTLE_S = 3.0e-6
+SETTLE_S = 1.5e-6            # the supply current settles within 0.25 us of LOCKED; the last 1 us is averaged
 
 
 def main():
     corner = frontend.Corner()
-    result = lock.run_lock(corner, settle_s=SETTLE_S)
+    result = lock.run_lock(corner, settle_s=SETTLE_S, save=("i(vdd)",))
     time = result.table["time"]
     current = -measure.average(time, result.table["i(vdd)"], time[-1] - 1.0e-6, time[-1])
     analog_mw = current * corner.vdd * 1e3

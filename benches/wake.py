@@ -13,8 +13,8 @@ import measure
 FIRST_RELEASE_S = 1.0e-6
 HOLD_S = 0.2e-6              # locked time before PD is asserted again
 PULSE_S = 1.0e-6             # PD pulse
-MID_TUNE_S = 6.0e-6          # after the second release, past the bias wait
-SETTLE_S = 4.0e-6            # record kept after the last lock
+MID_TUNE_S = 5.0e-6          # after the second release, four tuning steps past the bias wait
+TAIL_S = 2.0e-6              # record kept after the last lock, past the hump of the code change
 LIMIT_S = 80e-6              # a run that has not locked by then fails
 SENSOR_OFFSET = "dc 0.02"    # bridge off balance, so VOUT settles 0.1 V above VCM
 CLOCK_GATED = "v(xmacro.clk_gated)"
@@ -34,21 +34,32 @@ def script(vdd):
     lines += pause(MID_TUNE_S)
     lines += [f"alter vpdstep dc = {vdd}"] + pause(PULSE_S) + ["alter vpdstep dc = 0"]
     lines += ["delete all", f"stop when v(locked) > {high}", "resume"]
-    lines += pause(SETTLE_S)
+    lines += pause(TAIL_S)
     return lines
+
+
+def crossings(time, value, level, rising):
+    """Times at which value crosses level in one direction, interpolated inside the time step.
+
+    A PD release and the first gated clock edge after it can share one time step, so both are timed within
+    the step, never at its end."""
+    if rising:
+        steps = np.nonzero((value[:-1] < level) & (value[1:] >= level))[0]
+    else:
+        steps = np.nonzero((value[:-1] >= level) & (value[1:] < level))[0]
+    share = (level - value[steps]) / (value[steps + 1] - value[steps])
+    return [float(t) for t in time[steps] + share * (time[steps + 1] - time[steps])]
 
 
 def releases(time, pd, vdd):
     """Times at which PD falls through mid-supply."""
-    falling = np.nonzero((pd[:-1] >= vdd / 2) & (pd[1:] < vdd / 2))[0]
-    return [float(time[i + 1]) for i in falling]
+    return crossings(time, pd, vdd / 2, rising=False)
 
 
 def assertions(time, pd, vdd, after):
     """Times at which PD rises through mid-supply after a given time. PD starts from 0 V with the supply and
     the pin's capacitance, so its first rise is part of power-up and is left out by 'after'."""
-    rising = np.nonzero((pd[:-1] < vdd / 2) & (pd[1:] >= vdd / 2))[0]
-    return [float(time[i + 1]) for i in rising if time[i + 1] > after]
+    return [t for t in crossings(time, pd, vdd / 2, rising=True) if t > after]
 
 
 def lock_after(table, vdd, release, end):
@@ -63,15 +74,21 @@ def lock_after(table, vdd, release, end):
 
 def edges_while(time, value, level, windows):
     """Rising edges of value through level inside any of the windows."""
-    rising = np.nonzero((value[:-1] < level) & (value[1:] >= level))[0]
-    return sum(1 for i in rising if any(a <= time[i + 1] <= b for a, b in windows))
+    return sum(1 for t in crossings(time, value, level, rising=True) if any(a <= t <= b for a, b in windows))
+
+
+def final_vout(corner, code):
+    """VOUT at DC with the code held, the value that the wake-up settles to."""
+    control = ["op", "let final_vout = v(vout)", "print final_vout"]
+    deck = frontend.held_deck(corner, "daybreak settled output", code, SENSOR_OFFSET, control)
+    return frontend.read_values(frontend.run(corner, "final", deck), ["final_vout"])["final_vout"]
 
 
 def main():
     corner = frontend.Corner()
     vdd = corner.vdd
     deck = frontend.lock_deck(corner, [(FIRST_RELEASE_S, False)], script(vdd), signal=SENSOR_OFFSET,
-                              save=(CLOCK_GATED,), record="wake.dat")
+                              save=(CLOCK_GATED, "v(vout)", "v(pd)"), record="wake.dat")
     frontend.run(corner, "wake", deck)
     table = frontend.read_table(corner.folder / "wake.dat")
     time = table["time"]
@@ -89,7 +106,7 @@ def main():
         raise frontend.BenchError("the tune meant to be cut short locked before the second pulse")
     last, locked_at = lock_after(table, vdd, found[2], time[-1])
 
-    final = float(table["v(vout)"][-1])
+    final = final_vout(corner, last)
     settled = measure.settle_time(time, table["v(vout)"], found[2], final, 0.01)
     wake = max(locked_at - found[2], settled)
 
@@ -103,6 +120,7 @@ def main():
     print(f"settle_us = {settled * 1e6:.4g}")
     print(f"pd_clock_edges = {clock_edges}")
     print(f"wake_us = {wake * 1e6:.4g}")
+    print(f"tail_error_mv = {(table['v(vout)'][-1] - final) * 1e3:.3g}")
 
 
 if __name__ == "__main__":
