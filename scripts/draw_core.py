@@ -35,7 +35,7 @@ SPINE_PITCH = 10.0           # TopMetal2, 2 um wide
 TRACK_PITCH_TM1 = 14.0
 TRACK_CLEAR = 2.68           # first switched track above the plates, its VC strip 1.4 um clear of them
 # height of the VC strip under each bit's switched track, from the extraction (tracking at tt)
-SHIELD = {"0": 3.35, "1": 1.32, "2": 2.60, "3": 2.71, "4": 2.85}
+SHIELD = {"0": 1.62, "1": 1.35, "2": 5.00, "3": 3.12, "4": 3.25}
 
 # TRANSISTOR ROWS
 ROW_WIDTH = 170.0
@@ -155,6 +155,9 @@ def array_plan():
     plan = {}
     for row, left, right in halves:
         masters = [s for s in range(16) if (s % 2 == row % 2) == (s < 8)]
+        if row in (1, 2, 11, 12):
+            # fixed rows keep their masters together at the centre, so VC meets VG1 and O1 only once
+            masters = list(range(4, 12))
         for side, (mkinds, skinds) in (("left", left), ("right", right)):
             inside = (lambda s: s < 8) if side == "left" else (lambda s: s >= 8)
             mslots = sorted((s for s in masters if inside(s)), key=lambda s: abs(s - 7.5))
@@ -253,9 +256,17 @@ def draw_array(canvas, devices, x0, y0):
             names = tracks.setdefault((row, "left" if slot < 8 else "right"), [])
             if top not in names:
                 names.append(top)
+    # in a bit row VSS takes the track next to the units, O1's line the one below it
     for key, names in tracks.items():
         rank = ["VSS", "VG1"] if "VC" in names else ["VG1", "VSS"]
         others = sorted((n for n in names if n != "VC"), key=lambda n: (rank.index(n) + 1 if n in rank else 0))
+        if key[0] in bit_rows:
+            # bit 0's plate stays farthest from O1's line, since its strip can make up only a few fF
+            others = sorted(others, key=lambda n: (rank.index(n) + 1 if n in rank else 0, n))
+            if "VSS" not in others or len(others) > 4:
+                raise SystemExit(f"too many top-plate nets in half-row {key}")
+            tracks[key] = dict(zip(others[:-1], [0, 1, 2]), VSS=4)
+            continue
         if len(names) > 4 or ("VC" in names and len(others) > 2):
             raise SystemExit(f"too many top-plate nets in half-row {key}")
         slots = [2, 3] if "VC" in names else [0, 1, 2, 3]
@@ -278,8 +289,8 @@ def draw_array(canvas, devices, x0, y0):
         strap, width = straps[bottom]
         if bottom == "O1" and row in bit_rows:
             # a Metal5 tab takes the bottom plate down to O1's line, clear of the top plate's drop
-            strap = -1.5
-            canvas.box("m5", x + 0.1, y - 0.5, x + 1.1, y - 1.75)
+            strap = -2.4
+            canvas.box("m5", x + 0.1, y - 0.5, x + 1.1, y - 2.65)
             for dx in (0.35, 0.85):
                 canvas.square("v4", x + dx, y + strap, 0.19)
         else:
@@ -296,7 +307,23 @@ def draw_array(canvas, devices, x0, y0):
         for dx in (-0.21, 0.21):
             canvas.square("v4", middle + dx, ty, 0.19)
 
-    # LOWER METALS TO THE SIDE SPINES
+    # VSS SHIELDS BETWEEN BOTTOM PLATES
+    # In the bit rows a Metal5 line on VSS stands between a master's VC plate and a slave's O1 plate, and drops
+    # to the row's VSS track.
+    plates = {(row, slot): (top, bottom) for row, slot, top, bottom, _ in placed}
+    for row in sorted(bit_rows):
+        for slot in list(range(0, 7)) + list(range(8, 15)):
+            pair = [plates.get((row, slot)), plates.get((row, slot + 1))]
+            if None in pair or not any(top.startswith("XMAST/M") for top, _ in pair) or \
+                    not any(bottom == "O1" for _, bottom in pair):
+                continue
+            half = "left" if slot < 8 else "right"
+            x, y = slot_x(slot) + UNIT + (PITCH_X - UNIT) / 2, row_y(row)
+            ty = track_y(row, tracks[row, half]["VSS"])
+            canvas.box("m5", x - 0.25, ty - 0.25, x + 0.25, y + UNIT + 0.6)
+            canvas.square("v4", x, ty, 0.19)
+            reach("VSS", half, ty, x + (0.5 if half == "left" else -0.5))
+
     # VC's spines stand outside the others, 2 um clear of them
     nets = sorted({net for net, _ in lower} - {"VC"}) + ["VC"]
     side_x = {net: {"left": x0 - 1.5 - i * 1.0 - (1.0 if net == "VC" else 0.0),
