@@ -232,7 +232,7 @@ def draw_array(canvas, devices, x0, y0):
                 top, bottom, side = "VSS", "VSS", UNIT
             else:
                 (top, bottom), side = dev.nets, dev.um("w")
-            offset = (UNIT - side) / 2
+            offset = round((UNIT - side) / 2 / 0.005) * 0.005   # a trim stays on the 5 nm grid
             canvas.pcell("cmim", {"w": f"{side:.3f}u", "l": f"{side:.3f}u"},
                          slot_x(slot) + offset, row_y(row) + offset)
             placed.append((row, slot, top, bottom, side))

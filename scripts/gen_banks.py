@@ -111,11 +111,11 @@ def master_bank(parasitic_units):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--parasitic-units", type=float, default=16.69,
+    parser.add_argument("--parasitic-units", type=float, default=17.19,
                         help="VC parasitic outside the bank, in sub-units. Taken from the extracted core at "
-                             "commit 35ef652 with this bank: core_track at typical read slave minus master as +128.5 fF with "
-                             "17.31 and +90.3 fF, the designed 1.5 units, with 16.69. The schematic alone, "
-                             "with the first reset switch, wanted about 5.25 and with the wider one 6.41")
+                             "commit 7b356cf with this bank: core_track at typical read slave minus master as "
+                             "+60.4 fF with 16.69 and +91.3 fF, the designed 1.5 units, with 17.19. The "
+                             "schematic alone wanted 6.41 with the wider reset switch")
     parser.add_argument("--out", default=str(Path(__file__).resolve().parent.parent / "cells"))
     args = parser.parse_args()
     out = Path(args.out)
