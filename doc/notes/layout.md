@@ -9,14 +9,16 @@ and the generated banks without a second copy of the circuit. `make build` draws
 ![Drawn core](../layout_core.png)
 
 The plot is `scripts/plot_layout.py` run on build/gds/core.gds (the kit's layer colours, device texts hidden).
-The core measures 300 um by 610 um. The bank array is the upper part, the transistor rows are below it.
+The core measures 319 um by 699 um. The bank array is the upper part, the transistor rows are below it.
 
 ## Bank array
 
 Both banks are one array of 6.32 um cap_cmim sub-units (60.9 fF), 16 columns by 14 rows, on a 10.0 um pitch
-across and 17.4 um up (more above a row with several switched tracks and in the middle channel), with a ring of dummy units whose plates are both on VSS. A 48 um column splits the array into a left
+across and 18.4 um up (more above a row with several switched tracks and in the middle channel), with a ring of dummy units whose plates are both on VSS. A 48 um column splits the array into a left
 and a right half. In every row master and slave units alternate, and alternate rows start with the other bank,
-so each master unit has slave units on both sides. The halves are point-symmetric about the array's centre: a
+so each master unit has slave units on both sides. The fixed rows (1, 2, 11 and 12) are the exception: their
+master units take the four inner slots of each half and the slave units the four outer ones, so VC's plates
+meet VG1's and O1's only once in each half-row. The halves are point-symmetric about the array's centre: a
 row's left half is the mirror of the right half of the row in the same place on the other side of the middle
 channel.
 
@@ -25,12 +27,14 @@ channel.
 | 6 and 7 | bit 2 ×4, bit 1 ×2, bit 0 ×1, one dummy | bit 2 ×4, bit 1 ×2, bit 0 ×1, one fixed |
 | 5 and 8 | bit 3 ×8 | bit 3 ×8 |
 | 3, 4, 9, 10 | bit 4 ×8 | bit 4 ×8 |
-| 1, 2, 11, 12 | fixed ×8 | fixed ×8 |
-| 0 and 13 | nine fixed and the trim between them, six dummies | fifteen fixed, one dummy |
+| 1, 2, 11, 12 | fixed ×8, at the centre of the row | fixed ×8 |
+| 0 and 13 | slots for nine fixed units and the trim, six dummies | fifteen fixed, one dummy |
 
 Bit 0's two units sit one in each half (row 6 left, row 7 right). The fixed units fill their slots from the
 centre out, so a master bank trimmed again with fewer fixed units leaves dummies at the outside and draws
-without a change to the script.
+without a change to the script. The present master bank has 30 fixed units and an 18.9 fF trim: rows 2 and 11
+are full, rows 1 and 12 hold fourteen units between them, and rows 0 and 13 hold only the trim (row 0, right
+half), the other master slots there being dummies.
 
 Plates are connected as the netlists say (top plate first):
 
@@ -42,22 +46,31 @@ Plates are connected as the netlists say (top plate first):
   side, and a 4 um Metal5 strip on VC runs under each spine. These strips are what connect the master bit units'
   bottom plates to VC.
 - Every other top plate (VC of the fixed master units, VG1 and the slave bits' plates, the dummies' VSS) drops
-  on TopMetal1 to a Metal4 track in the channel below its row. Bottom plates on O1 and VSS go down to Metal4
-  straps under the row. Tracks and straps run out to Metal3 spines on both sides of the array, and the spines
-  meet the bus under the array.
+  on TopMetal1 to a Metal4 track in the channel below its row. In a fixed row VC takes the lowest track, VSS
+  the one above it and VG1 the top one, so VSS stands between VC and VG1. Bottom plates on VSS, and on O1 in
+  the fixed rows, go down to Metal4 straps under the row.
+- In a row with master bit units, nothing on O1 runs under the units. Each slave plate's bottom takes a Metal5
+  tab down to an O1 line 2.4 um below the row. The VSS track lies between that line and the units, and a 0.5 um
+  Metal5 line on VSS stands in every gap between a master plate and a slave plate, dropping to that track. The
+  slave bits' tracks lie below O1's line, bit 0 lowest, so the bit whose strip can make up least lies farthest
+  from O1.
+- Tracks and straps run out to Metal3 spines on both sides of the array, and the spines meet the bus under the
+  array. On the bus VSS runs next to VC.
 
 The VC strips are sized from the extraction (`SHIELD` in the script). A switched plate adds to VC whatever it
 couples to VC while its bit is on, and adds what it couples to anything else while its bit is off, so a bit's
 weight gains the first and loses the second. A slave bit gains its plate's coupling to O1. Each bit's strip is
 as tall as makes its master weight equal its slave weight in the extracted netlist, measured one bit at a time
-at tt. The strips must be sized again after any change to the array.
+at tt. The strips must be sized again after any change to the array. The first switched track lies 2.68 um above
+the plates, so its strip stands at least 1.4 um clear of the slave plates beside it (0.58 um for bit 2's 5.0 um
+strip in rows 6 and 7).
 
 ## Transistor rows
 
 The devices on VC (reset pair and its dummies, the steering switch on VC, the comparator's input pair) share the
 row next to the array, so VC has one short track and drops straight to the bus at the left. The other MOS
-devices follow in netlist order in PMOS rows, then NMOS rows, and the resistors and `opamp_ref`'s 36 um
-compensation MIM take the last row. Every finger of a multi-finger device is its own ng=1 PCell with w/ng,
+devices follow in netlist order in PMOS rows, then NMOS rows, and the resistors (Rn's 64 segments among them)
+and `opamp_ref`'s 52 um compensation MIM take the last row. Every finger of a multi-finger device is its own ng=1 PCell with w/ng,
 which LVS merges back. The input pairs of the preamplifier and of `opamp_ref` are each one row of 16 fingers in
 ABBA order, with a tie before the pair and after each quartet. Each MOS row has a substrate or well tie at least every 12 um. Each row has a channel above it with
 a Metal4 track per net, Metal3 drops from the terminals, and nets that leave a channel meet on Metal3 spines to
@@ -65,37 +78,54 @@ the right of everything. Every port of `core` is labelled on Metal3 in the top c
 
 ## Extracted results
 
-`signoff run signoff/core.toml` at commit 4b15891: zero DRC errors, an LVS match, and the planted fault caught
+`signoff run signoff/core.toml` at commit 8507b4e: zero DRC errors, an LVS match, and the planted fault caught
 by LVS. `core_tracking` on the extracted netlist (bench `core_track`, the largest deviation of slave minus
 master from its mean over codes 0, 9, 15, 16, 24 and 31, as a share of the slave at that code, as in
-`bank_match`):
+`bank_match`), with the mean printed as `core_track.offset_ff`:
 
 | Corner | Spread of master minus slave, mean removed | Mean of slave minus master |
 |---|---|---|
-| tt | 0.160% | −627 fF |
-| ss_cold | 0.162% | −555 fF |
-| ff_hot | 0.192% | −689 fF |
+| tt | 0.157% | +91.3 fF |
+| ss_cold | 0.159% | +228.1 fF |
+| ff_hot | 0.188% | −35.2 fF |
 
-Taken as the range of those deviations instead of the largest, the spread is 0.31% to 0.37%.
+At commit 4b15891, before the mismatch cells were merged and with the master allowance taken from the
+schematic, the same bench gave 0.160%, 0.162% and 0.192%, with means of −627, −555 and −689 fF.
 
-The same bench on the schematic gives 0.071% at tt and a mean of +107 fF.
+The extracted core has 12.1 pF of wiring in all (`core.wiring_fF`). VC carries 859 fF of it at commit 8507b4e:
 
-The extracted core has 10.4 pF of wiring in all (`core.wiring_fF`). VC carries 891 fF of it at commit 4b15891,
-of which 277 fF couples to the master's switched plates and is part of the bit weights above. The rest is 390 fF
-to VSS (mostly the master bit units' bottom plates and the VC strips over the substrate, the fixed units'
-plates and their Metal4 tracks, and the side spines), 94 fF to O1, 46 fF to VG1 and about 40 fF to nets of the
-transistor row. The master therefore carries about 730 fF more than on the schematic, about 12 sub-units, which
-its fixed part must give up when the allowance (`gen_banks.py --parasitic-units`) is taken again from this
-netlist. Magic writes this wiring as plain capacitors, so it does not follow the kit's cap corner. That is far
-more than the 200 fF that the budget of the tuned corner allows for on VC, and the mean
-above moves by 134 fF between ss_cold and ff_hot. Either the wiring is simulated as `cparasitic` in the
-project's own extracted netlist, or the budget must take about ±1.5% at the cap corners (Design review of the
-daybreak plan, finding D3). We tried the first on a copy of the configuration: signoff 1.6c refuses an own
-netlist whose wiring is written as `cparasitic` ("no kit device, resistor or capacitor") or as a capacitor whose
-value is an expression in `cap_cpara` ("cannot read the value"). No tuned run with the extracted core has been
-made.
+| Coupled to | Commit 4b15891 | Commit 8507b4e |
+|---|---|---|
+| Master switched plates (part of the bit weights) | 277 fF | 306 fF |
+| VSS | 390 fF | 439 fF |
+| O1 | 94 fF | 19 fF |
+| VG1 | 46 fF | 8 fF |
+| Slave bit plates | 30 fF | 33 fF |
+| Other nets (VDD, VCM, comparator tail, reset, master switch gates) | about 50 fF | about 50 fF |
+| All | 891 fF | 859 fF |
 
-Most of the VC wiring is fringe to the substrate. By the extractor's area and fringe coefficients, taken as if
+O1 and VG1 moved onto VSS: the VSS lines between the bit-row plates cost about 40 fF and took about 18 fF off
+O1. The strips took 29 fF more after they were sized again. Of the 19 fF left on O1, about 5 fF goes to the
+strips beside the slave plates (strips cut to 0.8 um left 14 fF); where the rest lies was not found.
+
+## VC allowance
+
+The master gives up the wiring and devices on VC through `gen_banks.py --parasitic-units`, now 17.19 sub-units
+(30 fixed units and an 18.9 fF trim, against 41 units and a 5.5 fF trim with the schematic's 6.41). It was taken
+from the extraction of commit 7b356cf: 16.69 read +60.4 fF at tt and 17.19 reads +91.3 fF, the designed
+1.5 sub-units. On the schematic alone the master bank is therefore about 656 fF smaller than before, so a
+simulation of the schematic core locks about five codes off. Only the extracted core should be tuned with it.
+
+Magic writes the wiring as plain capacitors, so it does not follow the kit's cap corner, and neither do the MOS
+capacitances on VC. The slave carries about 1.14 pF more MIM than the master, which moves with the ±10% corner
+while the 1.05 pF of wiring and devices on VC does not. The mean above therefore moves by 263 fF between
+ss_cold and ff_hot, about ±2% of the ramp capacitance, and the budget must take that at the cap corners (Design
+review of the daybreak plan, finding D3). We tried simulating the wiring as `cparasitic` on a copy of the
+configuration: signoff 1.6c refuses an own netlist whose wiring is written as `cparasitic` ("no kit device,
+resistor or capacitor") or as a capacitor whose value is an expression in `cap_cpara` ("cannot read the
+value"). No tuned run with the extracted core has been made here.
+
+At commit 4b15891 most of the VC wiring was fringe to the substrate. By the extractor's area and fringe coefficients, taken as if
 nothing lay below, the VC strips, links and bridges on Metal5 (about 5,700 um of edge) account for at most
 200 fF, the bottom plates of the master bit units for 75 fF, the Metal4 tracks for 95 fF, the fixed units'
 TopMetal1 plates and stubs for 70 fF and the Metal3 spines and the drop for 70 fF. The strips trade each switched plate's coupling to
@@ -106,7 +136,7 @@ sized again, and cost 0.02% of spread, so they stay.
 ## Failures met
 
 - The first switched tracks lay 0.7 um above the row's top plates, and TopMetal1 needs 1.64 um (TM1.b, 153
-  errors). The tracks now start 1.68 um above the plates.
+  errors). The tracks then started 1.68 um above the plates, and now 2.68 um.
 - The trim MIM (1.859 um) was off the 5 nm grid (mim, Metal5, TopMetal1 and Vmim off-grid). `gen_banks.py` now
   rounds the trim's side to 5 nm, which makes it 1.860 um. This is the only device size that changed.
 - The kit draws a small MIM's TopMetal1 1.26 um wide, under TM1.a's 1.64 um. The trim's stub now covers the
@@ -128,6 +158,17 @@ sized again, and cost 0.02% of spread, so they stay.
 - Moving the slave bits' Metal4 tracks up their channel, away from the VC strips, changed bit 4's error from
   −1 fF to +74 fF (slave larger). The slave's tracks are back in the lowest free places.
 - The bench first named a node `cm`, which ngspice also took for the vector `cm` of the AC plot.
+- Taking O1's straps out from under the master units of the bit rows only brought VC's coupling to O1 from 94 to
+  62 fF. The VC strips lay 0.4 um from the top edges of the slave plates (O1 on Metal5), and the bottom plates
+  of master and slave units face each other across 2.5 um of Metal5 gap. The switched tracks moved up by 1 um,
+  the VSS lines went into the gaps and the VSS track next to the units, which left 19 fF.
+- O1's new line ran beside bit 0's slave track in rows 6 and 7 and added 7 fF to bit 0's slave weight. Bit 0's
+  strip changes its weight by only about 1.3 fF per um of height, so it could not make that up. The slave bits'
+  tracks are now ordered by bit, bit 0 lowest, and bit 2's track lies next to O1's line instead. Its strip had
+  to grow to 5.0 um, past the 3.7 um that the sizing had allowed.
+- The Via4 pair on the slave tabs stood 0.21 um apart (V4.b asks 0.22 um, 64 errors).
+- The 3.495 um trim, centred in its 6.32 um slot, put its plates 2.5 nm off the grid (mim, Metal5, TopMetal1
+  off-grid). The offset of a smaller MIM in its slot is now rounded to 5 nm.
 
 ## Kit rules outside the deck
 
