@@ -71,7 +71,7 @@ The devices on VC (reset pair and its dummies, the steering switch on VC, the co
 row next to the array, so VC has one short track and drops straight to the bus at the left. The other MOS
 devices follow in netlist order in PMOS rows, then NMOS rows, and the resistors (Rn's 64 segments among them)
 and `opamp_ref`'s 52 um compensation MIM take the last row. Every finger of a multi-finger device is its own ng=1 PCell with w/ng,
-which LVS merges back. The input pairs of the preamplifier and of `opamp_ref` are each one row of 16 fingers in
+which LVS merges back. The input pairs of the preamplifier (16 fingers) and of `opamp_ref` (32 fingers) each take one row in
 ABBA order, with a tie before the pair and after each quartet. Each MOS row has a substrate or well tie at least every 12 um. Each row has a channel above it with
 a Metal4 track per net, Metal3 drops from the terminals, and nets that leave a channel meet on Metal3 spines to
 the right of everything. Every port of `core` is labelled on Metal3 in the top cell, VC on its drop to the bus.
