@@ -106,7 +106,9 @@ The extracted core has 12.1 pF of wiring in all (`core.wiring_fF`). VC carries 8
 
 O1 and VG1 moved onto VSS: the VSS lines between the bit-row plates cost about 40 fF and took about 18 fF off
 O1. The strips took 29 fF more after they were sized again. Of the 19 fF left on O1, about 5 fF goes to the
-strips beside the slave plates (strips cut to 0.8 um left 14 fF); where the rest lies was not found.
+strips beside the slave plates (strips cut to 0.8 um left 14 fF). Moving O1's line in rows 3 to 5 and 8 to 10
+another 0.9 um from the plates left it at 19 fF, so the rest does not lie on that line, and where it lies was not
+found.
 
 ## VC allowance
 
