@@ -26,10 +26,16 @@ def corner_and_gain(corner, code, record="ac", leapfrog=None, vcm=frontend.BENCH
     return measure.corner_hz(freq, gain_db, 10e3) / 1e3, measure.gain_at(freq, gain_db, 10e3)
 
 
-def report(corner, vcm=frontend.BENCH_VCM):
+def lock_and_corner(corner, vcm=frontend.BENCH_VCM):
+    """A lock from power-up, then the corner and passband gain of its code, VCM from the given source in both."""
     result = lock.run_lock(corner, vcm=vcm)
-
     fc_khz, gain_db = corner_and_gain(corner, result.code, vcm=vcm)
+    return result, fc_khz, gain_db
+
+
+def main():
+    corner = frontend.Corner()
+    result, fc_khz, gain_db = lock_and_corner(corner)
 
     print(f"code = {result.code}")
     print(f"lock_us = {result.lock_us:.4g}")
@@ -38,11 +44,6 @@ def report(corner, vcm=frontend.BENCH_VCM):
         print(f"vc_above_mv = {result.vc_above_mv:.4g}")
     print(f"gain_db = {gain_db:.4f}")
     print(f"fc_khz = {fc_khz:.4f}")
-    return result.code
-
-
-def main():
-    report(frontend.Corner())
 
 
 if __name__ == "__main__":
