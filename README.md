@@ -57,7 +57,8 @@ the same cap_cmim sub-units as the master, so the filter's time constants follow
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | VIN | in | half-bridge output, around VCM |
 | VOUT | out | to the SAR ADC, VCM + 10 (VIN - VCM) at DC |
-| VCM, VREF1, VREF2 | in | 0.600 V, 0.400 V, 0.2112 V, from the system's reference |
+| VCM | in | 0.600 V from a buffered reference: at most 200 ohm at DC, and at most 20 pF or at least 10 nF at the pin |
+| VREF1, VREF2 | in | 0.400 V, 0.2112 V, from the system's reference |
 | CLK | in | 26 MHz system clock |
 | PD | in | power-down, active high |
 | LOCKED | out | high once the code is locked |
@@ -66,6 +67,19 @@ the same cap_cmim sub-units as the master, so the filter's time constants follow
 The half-bridge must be excited from a reference of twice VCM (1.2 V), never from VDD. A bridge fed from VDD
 puts VIN at VDD/2, and at 1.08 V the gain of 10 drives VOUT onto the rail. Every testbench here excites its
 bridge from 1.2 V at every corner.
+
+VCM is a load as well as a reference. Each tuning step returns the master bank to VCM through the reset switch,
+about 1 pC in one clock every 308 ns (3 uA on average while tuning), and the slave banks' off units carry the
+integrators' signal current into it. VCM must therefore come from a buffer, not from a high-value divider, and must
+have settled before PD is released. The reset must settle within its clock, so a capacitor between 20 pF and 10 nF
+at the pin, which the source recharges too slowly, must be avoided: 200 pF behind 200 ohm moved the ss_cold lock
+one code, to 242.9 kHz.
+
+Through the worst allowed sources (200 ohm with 20 pF, and 200 ohm with 10 nF) the corner at ss_cold is 250.07 kHz
+and 251.63 kHz at code 9, against 250.62 kHz through 100 ohm (`tuned_vcm`, schematic, commit d76725c). Without a
+capacitor, the corner at ss_cold falls by 0.58 kHz (0.23%) per 100 ohm of VCM source from 0 to 500 ohm, at an
+unchanged code. Through 1 kohm the reset no longer settles, and ss_cold locks two codes high at 231.6 kHz, outside
+the band. The design note "VCM as a load" lists every run.
 
 PD is the logic's only reset. It must be held high while VDD rises and until VDD is valid, then released to
 start a wake-up. Flops powered up with PD low start in arbitrary states and may read locked with a random code.
