@@ -52,11 +52,11 @@ the signal current.
 
 ## Choice
 
-We state the source in the Ports table and do not change the circuit. The two circuit fixes each need a new low-
-impedance node at VCM: a buffer that supplies the reset charge adds its own offset straight to VCM - VREF1 (0.5 mV
-is 0.25% of the corner) and an amplifier to start up in the bias wait, and off plates that carry no signal current
-into VCM need a second buffer with bandwidth well beyond the filter's. The system already needs a reference for
-VCM, VREF1, VREF2 and the half-bridge's 2 VCM excitation, so a buffered VCM costs it little.
+We state the source in the Ports table and do not change the circuit. The two circuit fixes each need a new
+low-impedance node at VCM: a buffer that supplies the reset charge adds its own offset straight to VCM - VREF1 (0.5
+mV is 0.25% of the corner) and an amplifier to start up in the bias wait, and off plates that carry no signal
+current into VCM need a second buffer with bandwidth well beyond the filter's. The system already needs a reference
+for VCM, VREF1, VREF2 and the half-bridge's 2 VCM excitation, so a buffered VCM costs it little.
 
 The Ports table allows at most 200 ohm of DC resistance, with either at most 20 pF at the pin (undecoupled) or at
 least 10 nF (decoupled). A capacitor in between holds the reset's charge deficit into the release. With 200 pF
