@@ -1,6 +1,4 @@
 daybreak lock from power-up, whole macro with its logic
-.include $ROOT/cells/tuner.spice
-.include $ROOT/cells/core.spice
 .include $ROOT/cells/leapfrog.spice
 .include $ROOT/cells/daybreak_analog.spice
 .include $ROOT/cells/daybreak_logic.spice
