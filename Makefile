@@ -39,10 +39,10 @@ crossings: deps build
 review-runs: deps build
 	signoff sim $(CONFIG) switch_rc edge_skew source_impedance --corner tt,ss_cold,ff_hot -j 2 --out build/review-runs
 
-# the mismatch rows again with another draw (make mismatch SEED=2)
-SEED ?= 1
+# the mismatch rows with CI's draw, or another one (make mismatch SEED=2)
+SEED ?=
 mismatch: deps build
-	signoff sim $(CONFIG) core_mismatch resistor_mismatch kit_draws --corner ss_cold --samples 20 --seed $(SEED) -j 2 --out build/mismatch-$(SEED)
+	signoff sim $(CONFIG) core_mismatch resistor_mismatch kit_draws --corner ss_cold --samples 20 $(if $(SEED),--seed $(SEED)) -j 2 --out build/mismatch-$(or $(SEED),ci)
 
 test: deps build
 	$(PYTHON) -m pytest -q tests
