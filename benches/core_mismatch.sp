@@ -54,10 +54,7 @@ Vhold hold 0 pwl(0 1 10n 1 11n 0)
 Xcore vcm vref1 vref2 tune_en ramp_int ramp_rst cmp_clk cmp_out mcode0 mcode1 mcode2 mcode3 mcode4
 + scode0 scode1 scode2 scode3 scode4 o1 vg1 nbias pbias vc vdd 0 core
 
-* An off master bit leaves its plate floating at DC, so the operating point of some draws failed to converge
-* at code 0. A 1 Tohm shunt on every node gives it a DC path and is 5 orders above the plate's impedance at
-* 100 kHz.
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4
 .save v(cmp_out) v(vdd) v(vref2) v(xcore.xtune.src) i(vvc) i(vvg)
 .control
 op
