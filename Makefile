@@ -35,9 +35,14 @@ CROSSINGS := ss_lowrc_lv_cold,ss_lowrc_lv_hot,ss_lowrc_hv_cold,ss_lowrc_hv_hot,f
 crossings: deps build
 	signoff sim crossings/crossings.toml tuned reference comparator_threshold bank_match --corner $(CROSSINGS) -j 4 --out build/crossings
 
-# the design review's runs on switch resistance, edge skew and reference impedance
+# the design review's runs on switch resistance, edge skew and reference impedance, the last two with the
+# master at each corner's locked code
 review-runs: deps build
-	signoff sim $(CONFIG) switch_rc edge_skew source_impedance --corner tt,ss_cold,ff_hot -j 2 --out build/review-runs
+	signoff sim $(CONFIG) switch_rc --corner tt,ss_cold,ff_hot --out build/review-runs/switch_rc
+	for run in tt:15 ss_cold:9 ff_hot:23; do \
+		signoff sim $(CONFIG) edge_skew source_impedance --corner $${run%:*} --at mcode=$${run#*:} -j 2 \
+			--out build/review-runs/$${run%:*} || exit 1; \
+	done
 
 # the mismatch rows with CI's draw, or another one (make mismatch SEED=2)
 SEED ?=

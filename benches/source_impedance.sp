@@ -34,12 +34,14 @@ Vtune tune_src 0 {vdd}
 Rtune tune_src tune_en 50
 Ccmpout cmp_out 0 30f
 
-* MASTER AT CODE 9, SLAVE AT REST
-Vm0 mcode0 0 {vdd}
-Vm1 mcode1 0 0
-Vm2 mcode2 0 0
-Vm3 mcode3 0 {vdd}
-Vm4 mcode4 0 0
+* MASTER AT THE CORNER'S LOCK CODE, SLAVE AT REST
+* mcode comes from the run (--at mcode=N), the corner's locked code: 9 at ss_cold, 15 at tt, 23 at ff_hot.
+* Off master plates float, so the hold depends on which bits are off.
+Vm0 mcode0 0 {vdd * (floor(mcode) - 2 * floor(mcode / 2))}
+Vm1 mcode1 0 {vdd * (floor(mcode / 2) - 2 * floor(mcode / 4))}
+Vm2 mcode2 0 {vdd * (floor(mcode / 4) - 2 * floor(mcode / 8))}
+Vm3 mcode3 0 {vdd * (floor(mcode / 8) - 2 * floor(mcode / 16))}
+Vm4 mcode4 0 {vdd * (floor(mcode / 16) - 2 * floor(mcode / 32))}
 Vs0 scode0 0 0
 Vs1 scode1 0 0
 Vs2 scode2 0 0
@@ -62,8 +64,9 @@ let tend = t0 + 6 * clk - 3n
 * HELD RAMP, TO CENTRE THE SEARCHES
 tran 0.2n $&tend
 meas tran vc_held find v(vc) at=$&tc
+set held = $curplot
 setplot const
-let centre = vc_held
+let centre = {$held}.vc_held
 let rcms = vector(7) + 100
 let rr1s = vector(7) + 100
 let rr2s = vector(7) + 100

@@ -1,0 +1,74 @@
+# Crossings and the design review's runs
+
+CI holds every row at tt, ss_cold and ff_hot, where devices, passives, supply and temperature all move together.
+The crossings take them apart: slow devices with fast passives, fast devices with slow passives, and the mixed
+processes, each at both ends of supply and temperature. `make crossings` runs the tuned lock and each block's
+short bench (`reference`, `comparator_threshold`, `bank_match`) there through signoff's own corner handling.
+The corners live in `crossings/crossings.toml`, which includes `signoff/daybreak.toml`, so CI (which runs every
+configuration in `signoff/`) never picks them up.
+
+| Corner | Process | res, cap | VDD | Temperature |
+|---|---|---|---|---|
+| ss_lowrc_{lv,hv}_{cold,hot} | ss | bcs | 1.08 V, 1.32 V | -40 C, 85 C |
+| ff_highrc_{lv,hv}_{cold,hot} | ff | wcs | 1.08 V, 1.32 V | -40 C, 85 C |
+| sf_lv_{cold,hot}, fs_lv_{cold,hot} | sf, fs | typical | 1.08 V | -40 C, 85 C |
+
+Note that rows set at tt alone in the limits (passband gain, the held-ramp margins) are printed at the
+crossings because `--corner` replaces each row's corners. There they are information, not limits.
+
+## Results
+
+One run at commit 9332609, schematic, all twelve corners, 3 processes, 20 min 41 s of wall time
+(`signoff sim crossings/crossings.toml tuned reference comparator_threshold bank_match --corner ... -j 3`, the
+command of `make crossings` with one process less, because the machine was shared). Every figure below is from
+the schematic.
+
+| Corner | Code | Tuned corner | Held ramp at lock, code above | Ramp current error | Bank flatness | Kickback shift |
+|---|---|---|---|---|---|---|
+| ss_lowrc_lv_cold | 25 | 250.83 kHz | -1.62 mV, +2.32 mV | +0.097% | 0.079% | 0.069 mV |
+| ss_lowrc_lv_hot | 24 | 250.34 kHz | -0.90 mV, +3.07 mV | +0.059% | 0.081% | 0.084 mV |
+| ss_lowrc_hv_cold | 24 | 256.91 kHz | -3.67 mV, +0.36 mV | +0.094% | 0.079% | 0.235 mV |
+| ss_lowrc_hv_hot | 23 | 256.67 kHz | -2.01 mV, +2.07 mV | +0.052% | 0.081% | 0.039 mV |
+| ff_highrc_lv_cold | 9 | 251.21 kHz | -1.95 mV, +3.86 mV | +0.026% | 0.063% | 0.176 mV |
+| ff_highrc_lv_hot | 8 | 253.17 kHz | -2.31 mV, +3.64 mV | -0.024% | 0.098% | 0.049 mV |
+| ff_highrc_hv_cold | 8 | 259.59 kHz | -6.17 mV, -0.07 mV | +0.024% | 0.063% | **0.729 mV** |
+| ff_highrc_hv_hot | 7 | 262.09 kHz | -5.67 mV, +0.56 mV | -0.027% | 0.097% | 0.279 mV |
+| sf_lv_cold | 16 | 250.02 kHz | -0.67 mV, +4.12 mV | +0.081% | 0.071% | 0.078 mV |
+| sf_lv_hot | 15 | 250.72 kHz | -0.21 mV, +4.66 mV | +0.039% | 0.073% | 0.024 mV |
+| fs_lv_cold | 16 | 249.89 kHz | -1.22 mV, +3.58 mV | +0.044% | 0.070% | 0.029 mV |
+| fs_lv_hot | 15 | 250.53 kHz | -0.94 mV, +3.96 mV | -0.001% | 0.079% | 0.049 mV |
+
+The reset residual stayed at 0.064 mV or less and the comparator decided within 2.3 ns everywhere.
+
+- Every tuned corner lies inside 235 to 265 kHz (249.9 to 262.1 kHz), so no crossing is a design fault of the
+  lock. The 4% stretch row is missed at ff_highrc_hv_hot (262.09 kHz, +4.8%).
+- The spread comes from the supply at ff with slow passives. At 1.32 V the lock lands one code lower than at
+  1.08 V, and the held ramp sits near the far end of its code (-5.7 and -6.2 mV in a code of about 6.2 mV),
+  which is the quantisation's worst case of almost -1 LSB, beyond the -0.75 LSB that the budget takes from the
+  typical centring. The filter's own error at ff adds to it.
+- At ff_highrc_hv_cold the code above the lock also sits below VREF1, by 0.07 mV, yet the counter went on. The
+  comparator's kickback shift there is -0.73 mV, so a ramp 0.07 mV below VREF1 still reads above it.
+- **Miss:** `comparator_kickback` (0.5 mV at most) reads 0.729 mV at ff_highrc_hv_cold (-0.655 mV at code 9,
+  -0.729 mV at code 24). Fast devices at 1.32 V and -40 C give the latch's tail its hardest edge, and the charge
+  reaches the floating VC through the preamplifier pair. CI's ff_hot gives 0.298 mV. This is not mended yet.
+  It belongs with the comparator's offset, which misses its mismatch budget as well (see the mismatch notes),
+  since both are set by the same preamplifier pair and latch.
+
+## Switch time constants (R9)
+
+`switch_rc` drives the slave bank's common plate at 10 MHz and takes each bit alone against code 0. The
+admittance a bit adds is its capacitance behind its on switch, so the real part of its inverse is the switch
+and the imaginary part the bit. At ss_cold on the first cut (commit 9332609), bits 0 and 1 missed the 2 ns
+limit:
+
+| Bit | 0 | 1 | 2 | 3 | 4 |
+|---|---|---|---|---|---|
+| 1.25 um per LSB, ss_cold | 2.29 ns | 2.12 ns | 1.89 ns | 1.89 ns | 1.89 ns |
+| 1.25 um per LSB plus 0.4 um, ss_cold | 1.72 ns | 1.81 ns | 1.74 ns | 1.81 ns | 1.85 ns |
+| the same, tt | 0.64 ns | 0.71 ns | 0.72 ns | 0.75 ns | 0.77 ns |
+| the same, ff_hot | 0.44 ns | 0.49 ns | 0.51 ns | 0.53 ns | 0.54 ns |
+
+The 1.25 um switch of bit 0 showed 21% more resistance per micron than bit 4's, the narrow-width effect at
+a threshold already marginal at 0.6 V, ss_cold. `gen_banks.py` now adds 0.4 um to every on switch (commit
+a4f513b), and the `switch_time_constant` row holds the worst bit under 2 ns at every corner. `bank_match` did
+not move (0.065%, 0.071% and 0.128% at ss_cold, tt and ff_hot).

@@ -1,0 +1,123 @@
+# Mismatch decks
+
+The mismatch row of the specification runs the real-number model with figures that short transistor decks
+measure on each sample's draw. Two decks supply them, and each figure comes from one deck, so no device is drawn
+twice for one figure.
+
+| Deck | Figure | Unit | Meaning |
+|---|---|---|---|
+| `core_mismatch` | `offset_mv` | mV | comparator with its preamplifier, VC held at 0.4 V on the master at code 9, trip searched on VREF1's source; VC minus VREF1 at the trip |
+| `core_mismatch` | `ratio0` ... `ratio31` | ratio | master against slave capacitance at codes 0, 9, 15, 16, 24 and 31, as a plain ratio |
+| `core_mismatch` | `bank0_pct` ... `bank31_pct` | % | slave minus master at each code, less its mean over the six codes, over the slave |
+| `core_mismatch` | `ramp_error_pct` | % | V(SRC) against VREF2 at the pin, which is the ramp current against VREF2 over the sample's own Rn |
+| `resistor_mismatch` | `rn_r1_pct` | % | Rn against the mean of int1's two R1 lines (R1D and R1A), against the nominal ratio |
+| `resistor_mismatch` | `rn_r1d_pct`, `rn_r1a_pct`, `rn_pct`, `r1d_pct`, `r1a_pct` | % | the same for each line alone, and each resistor against its nominal |
+
+`core_mismatch` instantiates `core` with its real pins, so the extracted core will be what it sees once the
+core is drawn. The bias comes from `bias`, the references from 0.600 V, 0.400 V and 0.2112 V through 100 ohm,
+the logic pins through 50 ohm and CMP_CLK with 1 ns edges. VC is the core's test port. A bench switch and
+100 ohm drive it, and the switch opens 38 ns before the deciding edge so that VC floats on the master bank as
+the held ramp does. The capacitances are taken by AC at 100 kHz with RAMP_INT high, so that M1's drain and the
+steering switch load VC as in a ramp, and the master's series source resistance is taken out of the impedance.
+The comparator search is 12 halvings of a 40 mV range. A trip at either end of the range stops the run with an
+error. A sample takes 20 s at ss_cold on one thread.
+
+`resistor_mismatch` types Rn as netlisted in `tuner` and R1D and R1A as netlisted in `leapfrog` (same width,
+length and segment count). Two extra segments carry `mm_ok=0`, the kit's own switch for a nominal device, so
+each ratio is held against its nominal at the same corner.
+
+## The kit's draws
+
+`kit_draws` checks what the kit does with separate instances and with `m=`. It holds eight 6.32 um MIM units
+and eight rppd segments (0.5 um by 16.48 um), one of each with `m=8`, and one of each at nominal.
+
+| Figure, sigma of 20 samples at ss_cold | CI's draw | `--seed 1` | `--seed 2` | Expected |
+|---|---|---|---|---|
+| MIM unit against unit | 0.214% | 0.211% | 0.173% | 0.224% (0.158% a unit) |
+| Sum of eight MIM units | 0.044% | 0.045% | 0.065% | 0.056% |
+| One MIM with m=8 | 0.122% | 0.192% | 0.199% | 0.158% if one draw |
+| rppd segment against segment | 0.878% | 0.878% | 0.651% | |
+| Mean of eight rppd segments | 0.227% | 0.242% | 0.308% | |
+| One rppd with m=8 | 0.261% | 0.229% | 0.227% | |
+
+Every MIM and rppd instance draws its own value. A MIM with `m=N` draws once and keeps one unit's relative
+sigma, so it is both fully correlated and about the square root of N too wide. An rppd with `m=N` also draws
+once, but its sigma is scaled by the square root of N. The two rows `kit_mim_draws` and `kit_rppd_draws` hold
+the unit-to-unit sigma above 0.1% and 0.5%, so a kit that gave every instance one draw fails there and never
+reads as zero mismatch.
+
+An earlier scratch run with other geometries put the rppd sigma near 2%um over the square root of the area
+(0.72% for 0.5 um by 16.48 um, 0.35% for 0.5 um by 65.9 um, 0.27% for 2 um by 16.5 um).
+
+## Results
+
+Rows of the project's own hold the budget of the plan's mismatch sources at 3 sigma of 20 samples at ss_cold.
+signoff judges mean plus and minus 3 sigma against the bounds, so each figure is one whose nominal lies near
+zero.
+
+| Row | Bound (3 sigma) | CI's draw | `--seed 1` | `--seed 2` |
+|---|---|---|---|---|
+| `comparator_offset_mismatch` | 1.5 mV | **-4.28 to +4.58 mV** | not measured | **-3.33 to +3.89 mV** |
+| `ramp_current_mismatch` | 0.71% | -0.46 to +0.61% | not measured | -0.39 to +0.60% |
+| `bank_ratio_mismatch_0` to `_31`, worst | 0.45% | see below | not measured | -0.131% (code 0) |
+| `rn_r1_mismatch` | 0.6% | -0.51 to +0.49% | -0.55 to +0.53% | **-0.61 to +0.66%** |
+
+The resistor and kit runs are from commit b12ae03 (CI's draw) and 29a9020 (`make mismatch SEED=N`). The core
+runs with `--seed 2` are from 29a9020, whose cells equal b12ae03's. With `--seed 1`, one sample of the core
+deck (10011) found no operating point, neither directly nor by the transient fallback, so signoff reported the
+core rows as not measured. Giving the bias nodes a nodeset or more iterations did not help, and a node shunt
+(rshunt) spoiled the AC measurement of the master, so it was taken out again. All figures are from the
+schematic.
+
+### Ramp current
+
+The first run (CI's draw, the V-I amplifier as landed) gave 0.49% sigma, about 1.03 mV over 0.2112 V against
+the 0.5 mV budget. Taking the draws off device groups in a scratch copy showed the NMOS mirror of `opamp_ref`
+(4 um by 4 um) to set 0.69 mV and the input pair (32 um by 2 um) 0.31 mV. We grew the mirror to 12 um by 12 um
+and the pair to 64 um by 2 um. A longer M6 to keep it matched to the mirror cost 20 to 30 degrees of phase
+margin, so M6 keeps L = 4 um and its width was set to 19 um, which leaves a systematic error of -0.04% to
++0.10% over the corners (`reference`). Cc went from 1.95 pF to 4.1 pF for the slower mirror pole. The
+reference loop's phase margin is now 68.3 degrees at tt and 64.1 degrees at ff_hot (`stability`), and the
+ramp current's sigma 0.17% to 0.18%.
+
+### Rn against R1
+
+Rn was one string of four segments, 0.37% sigma on its own, about twice the 0.2% budget for the ratio. It is
+now four strings of sixteen segments in parallel, the same segment, so its value and its tracking of R1 over
+corners and temperature do not change, and its sigma is 0.07% to 0.11%. The reference bench and the reference
+loop's phase margin did not move beyond the figures above.
+
+The rest is R1. Each of int1's lines (twelve segments, 99 um2) draws 0.14% to 0.25%, and the mean of the two
+0.15% to 0.21%, which is the whole budget. The row therefore passes with CI's draw and with `--seed 1` and
+misses with `--seed 2`. Only wider or longer filter lines can close it, and they move the ladder's
+distributed lag and its pre-distortion, so this is not done here. Note that the row is taken against the mean
+of R1D and R1A, since both set int1's time constant. Against one line alone (`rn_r1d_pct`) the sigma is 0.20%
+to 0.31%.
+
+### Bank ratio
+
+The master tracks the slave to 0.02% sigma or better at every code, far inside 0.15%. The plain ratio runs
+from 0.964 at code 0 to 0.984 at code 31 at ss_cold, because the master's fixed part is 1.5 sub-units short of
+the slave's and takes the VC parasitic out. The mean over codes is removed only in the `bank` figures, and the
+model should take the plain ratios against their nominal.
+
+### Comparator offset
+
+The comparator misses by a factor of about 3 (1.2 to 1.5 mV sigma). The same scratch method on the comparator
+alone with stiff inputs (CI's draw, 1.12 mV in all) gave:
+
+| Draws kept on | Offset sigma |
+|---|---|
+| preamplifier pair alone (40 um by 1.25 um) | 0.71 mV |
+| preamplifier pair at 80 um by 2.5 um alone | 0.36 mV |
+| latch alone | 1.52 mV |
+| latch input pair alone (2 um by 1 um) | 0.89 mV |
+| latch cross-coupled pairs alone (0.13 um long) | 1.21 mV |
+| all, latch devices 4 to 8 times the area | 0.66 mV |
+| all, that latch and the larger pair | 0.66 mV |
+
+The latch's own offset, divided by a preamplifier gain of only 5, dominates, and the pair adds 0.7 mV on its
+own. Closing it takes both a larger preamplifier pair and a latch with more area behind more gain. The pair
+loads VC, so the master's VC allowance in `gen_banks.py` must be taken again with a tuned run, and a larger
+latch input kicks harder at the crossing where the kickback already misses (see the crossings notes). The
+comparator was not changed.
