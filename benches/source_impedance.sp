@@ -62,7 +62,7 @@ let tc = t0 + 5 * clk - 1n
 let tend = t0 + 6 * clk - 3n
 
 * HELD RAMP, TO CENTRE THE SEARCHES
-tran 0.2n $&tend
+tran 0.25n $&tend
 meas tran vc_held find v(vc) at=$&tc
 set held = $curplot
 setplot const
@@ -98,7 +98,7 @@ while c < 7
     let mid = ($lo + $hi) / 2
     alterparam vref1_level = $&mid
     reset
-    tran 0.2n $&tend
+    tran 0.25n $&tend
     let last = length(v(cmp_out)) - 1
     if v(cmp_out)[last] > v(vdd)[last] / 2
       set lo = $&mid

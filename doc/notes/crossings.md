@@ -72,3 +72,60 @@ The 1.25 um switch of bit 0 showed 21% more resistance per micron than bit 4's, 
 a threshold already marginal at 0.6 V, ss_cold. `gen_banks.py` now adds 0.4 um to every on switch (commit
 a4f513b), and the `switch_time_constant` row holds the worst bit under 2 ns at every corner. `bank_match` did
 not move (0.065%, 0.071% and 0.128% at ss_cold, tt and ff_hot).
+
+## Edge skew (R10)
+
+`edge_skew` runs the core's own ramp (reset released one clock before the window, four clocks of RAMP_INT,
+compare at clock 5) with the master at the corner's locked code, and searches the trip point on VREF1's
+source. CMP_CLK and RAMP_RST's release are then moved by 2 ns each, in the same direction and in opposite
+directions. The bisection resolves 0.008 mV. The limit is 0.2 mV.
+
+| Corner, code | Trip point | Shift, both early | both late | compare early, reset late | compare late, reset early |
+|---|---|---|---|---|---|
+| tt, 15 | 397.59 mV | +0.016 mV | +0.031 mV | +0.016 mV | +0.031 mV |
+| ss_cold, 9 | 394.69 mV | 0 | 0 | 0 | 0 |
+| ff_hot, 23 | 401.13 mV | -0.040 mV | 0 | -0.040 mV | 0 |
+
+Every case is inside 0.2 mV (commit fee999b for tt and ff_hot, 4f3c90f for ss_cold, whose deck held code 9
+as a constant). A first run at ff_hot with code 9 moved by 0.42 to 0.44 mV, because the held ramp drifts there
+(see below). At the lock code the drift is small enough.
+
+## Reference impedance (R11)
+
+`source_impedance` repeats the trip search with one reference at a time through 0 ohm (1 mohm) or 1 kohm, the
+others through 100 ohm. A shift of 0.4 mV in VREF1's trip is 0.2% of the 0.2 V ramp, which is the lock's
+share of RC.
+
+| Corner, code | VREF1 0 ohm | VREF1 1 k | VREF2 0 ohm | VREF2 1 k | VCM 0 ohm | VCM 1 k |
+|---|---|---|---|---|---|---|
+| tt, 15 | -0.10% | **+0.92%** | +0.008% | +0.012% | -0.08% | **+0.22%** |
+| ss_cold, 9 | -0.03% | **+0.52%** | +0.004% | +0.004% | -0.11% | **+0.31%** |
+| ff_hot, 23 | **-0.24%** | **+1.52%** | -0.004% | +0.015% | +0.09% | -0.004% |
+
+tt is from commit fee999b, ss_cold from 4f3c90f (code 9 as a constant), both with a 0.2 ns time step. ff_hot ran with a 0.25 ns step at commit
+9e0c1f5 pending, because at 0.2 ns its last search step stopped on a time step too small at the compare edge.
+
+- VREF2 does not matter. It only feeds the V-I amplifier's gate.
+- VCM through 1 k moves the lock by 0.22% to 0.31% in this deck, which holds only the core, so the other
+  slave banks' signal current is not in it (D7). VCM's allowed source is being settled in the Ports table.
+- VREF1 through 1 k moves the lock by 0.5% to 0.9%, far past 0.2%. VREF1 reaches only the preamplifier's gate,
+  so no DC flows. The shift comes at the decision, when the latch kicks the preamplifier outputs and the pair's
+  gate-drain capacitance carries charge into the VREF1 pin, which has no decoupling in the core. This is
+  not mended. Either a MIM on VREF1 inside the core or a stated VREF1 source (resistance and decoupling) in
+  the Ports table must cover it.
+
+## Held ramp at hot: floating master plates below ground
+
+A master bit that is off floats, with VC on its bottom plate. The ramp pulls VC down by up to 0.27 V and takes
+each floating top plate with it, from about 0 V to -0.25 V (edge_skew deck at ff_hot, code 9, one transient
+with the plates probed). The off NMOS switch then sees its drain as its source, 0.25 V below its gate, and at
+ff_hot it conducts. During the 33 ns between the end of the window and the compare the plates rose by 20 mV
+and VC by 8.5 mV (0.26 mV/ns), so the held ramp is not held. At ss_cold nothing moves. At the lock code of
+ff_hot (23, only bit 3 off) VC moved 0.63 mV over the same time, about 0.3% of the ramp.
+
+The effect grows with the bits that are off, so it is largest where fast devices meet slow passives and the
+lock sits at a low code: ff_highrc_hv_hot locked at code 7 (bits 3 and 4 off) with the held ramp 5.7 mV below
+VREF1 and gave the highest corner of the crossings, 262.09 kHz. The plan's claim that VC sees only MIM plates
+holds for capacitance but not for charge once a plate leaves the supply range. A fix must keep the floating
+plates inside the rails, for example by setting them near VCM during the reset with a small switch on each
+plate net, and it goes with the drawn core. Nothing was changed here.

@@ -121,3 +121,10 @@ own. Closing it takes both a larger preamplifier pair and a latch with more area
 loads VC, so the master's VC allowance in `gen_banks.py` must be taken again with a tuned run, and a larger
 latch input kicks harder at the crossing where the kickback already misses (see the crossings notes). The
 comparator was not changed.
+
+## Planted bank fault
+
+`tests/faults/master_bit_short.patch` drops one of bit 3's sixteen master units, a slip that a hand edit of
+the bank could make. Applied to a copy of the tree at fee999b, `bank_match` read a flatness of 1.30%, 1.29% and
+1.35% at tt, ss_cold and ff_hot against 0.3%, so the `[[fault]]` entry names `spec:bank_flatness`. The clean
+tree reads 0.071%, 0.065% and 0.128%. The bench takes about 2 s a corner.
