@@ -102,8 +102,8 @@ share of RC.
 | ss_cold, 9 | -0.03% | **+0.52%** | +0.004% | +0.004% | -0.11% | **+0.31%** |
 | ff_hot, 23 | **-0.24%** | **+1.52%** | -0.004% | +0.015% | +0.09% | -0.004% |
 
-tt is from commit fee999b, ss_cold from 4f3c90f (code 9 as a constant), both with a 0.2 ns time step. ff_hot ran with a 0.25 ns step at commit
-9e0c1f5 pending, because at 0.2 ns its last search step stopped on a time step too small at the compare edge.
+tt is from commit fee999b, ss_cold from 4f3c90f (code 9 as a constant), both with a 0.2 ns time step. ff_hot ran with a 0.25 ns step (the deck of
+commit eadef7d), because at 0.2 ns its last search step stopped on a time step too small at the compare edge.
 
 - VREF2 does not matter. It only feeds the V-I amplifier's gate.
 - VCM through 1 k moves the lock by 0.22% to 0.31% in this deck, which holds only the core, so the other
