@@ -108,7 +108,8 @@ commit eadef7d), because at 0.2 ns its last search step stopped on a time step t
 - VREF2 does not matter. It only feeds the V-I amplifier's gate.
 - VCM through 1 k moves the lock by 0.22% to 0.31% in this deck, which holds only the core, so the other
   slave banks' signal current is not in it (D7). VCM's allowed source is being settled in the Ports table.
-- VREF1 through 1 k moves the lock by 0.5% to 0.9%, far past 0.2%. VREF1 reaches only the preamplifier's gate,
+- VREF1 through 1 k moves the lock by 0.5% to 1.5%, far past 0.2%, and at ff_hot even 0 ohm against 100 ohm
+  moves it by -0.24%. VREF1 reaches only the preamplifier's gate,
   so no DC flows. The shift comes at the decision, when the latch kicks the preamplifier outputs and the pair's
   gate-drain capacitance carries charge into the VREF1 pin, which has no decoupling in the core. This is
   not mended. Either a MIM on VREF1 inside the core or a stated VREF1 source (resistance and decoupling) in
