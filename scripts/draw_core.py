@@ -108,12 +108,13 @@ class Canvas:
     def square(self, layer, x, y, side):
         self.box(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
 
-    def pcell(self, name, params, x, y):
+    def pcell(self, name, params, x, y, flip=False):
         key = (name, tuple(sorted(params.items())))
         if key not in self.variants:
             self.variants[key] = self.layout.create_cell(name, "SG13_dev", params)
         cell = self.variants[key]
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+        trans = db.DTrans(db.DTrans.M90, x, y) if flip else db.DTrans(x, y)
+        self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
         return cell
 
     def shapes_of(self, cell, layer):
@@ -390,30 +391,51 @@ def draw_array(canvas, devices, x0, y0):
 
 # DEVICES IN ROWS
 
-def draw_mos(canvas, dev, fingers, x, y):
-    """One finger at x, y (active's lower left); returns the terminal points on Metal3."""
+def draw_mos(canvas, dev, fingers, x, y, flip=False):
+    """One finger at x, y (active's lower left, or lower right when flipped); returns the terminal points on Metal3."""
     width, length = dev.um("w") / fingers, dev.um("l")
     kind = "nmos" if dev.model.endswith("nmos") else "pmos"
-    cell = canvas.pcell(kind, {"w": f"{width:g}u", "l": f"{length:g}u", "ng": 1}, x, y)
+    cell = canvas.pcell(kind, {"w": f"{width:g}u", "l": f"{length:g}u", "ng": 1}, x, y, flip)
     stripes = canvas.shapes_of(cell, "m1")
-    source_x, drain_x = stripes[0].center().x + x, stripes[-1].center().x + x
-    gate_left, gate_right = x + 0.34, x + 0.34 + length
+    at = (lambda dx: x - dx) if flip else (lambda dx: x + dx)
+
+    def box(layer, dx1, y1, dx2, y2):
+        canvas.box(layer, at(dx1), y1, at(dx2), y2)
+
+    source_dx, drain_dx = stripes[0].center().x, stripes[-1].center().x
+    gate_left, gate_right = 0.34, 0.34 + length
 
     # gate contact below the active, to the left
-    canvas.box("poly", gate_left, y - 0.85, gate_right, y - 0.18)
-    canvas.box("poly", x - 0.7, y - 0.85, gate_right, y - 0.65)
-    canvas.square("poly", x - 0.5, y - 0.75, 0.4)
-    canvas.square("cont", x - 0.5, y - 0.75, 0.16)
-    canvas.stack(x - 0.5, y - 0.75, 1, 3)
+    box("poly", gate_left, y - 0.85, gate_right, y - 0.18)
+    box("poly", -0.7, y - 0.85, gate_right, y - 0.65)
+    canvas.square("poly", at(-0.5), y - 0.75, 0.4)
+    canvas.square("cont", at(-0.5), y - 0.75, 0.16)
+    canvas.stack(at(-0.5), y - 0.75, 1, 3)
 
     # source and drain pads above the active, staggered
-    source_pad = (source_x - 0.05, y + width + 0.35)
-    drain_pad = (drain_x + 0.05, y + width + 1.0)
-    canvas.box("m1", source_x - 0.08, y + width - 0.2, source_x + 0.08, source_pad[1])
-    canvas.box("m1", drain_x - 0.08, y + width - 0.2, drain_x + 0.08, drain_pad[1])
+    source_pad = (at(source_dx - 0.05), y + width + 0.35)
+    drain_pad = (at(drain_dx + 0.05), y + width + 1.0)
+    box("m1", source_dx - 0.08, y + width - 0.2, source_dx + 0.08, source_pad[1])
+    box("m1", drain_dx - 0.08, y + width - 0.2, drain_dx + 0.08, drain_pad[1])
     canvas.stack(*source_pad, 1, 3)
     canvas.stack(*drain_pad, 1, 3)
-    return {"G": (x - 0.5, y - 0.75), "S": source_pad, "D": drain_pad, "width": gate_right - x + 0.34}
+    return {"G": (at(-0.5), y - 0.75), "S": source_pad, "D": drain_pad, "width": gate_right + 0.34}
+
+
+# COMPARATOR
+# The latch and the preamplifier's loads are mirrored about the input pair's centre, P half to the left.
+LATCH_PMOS = [("XMPL0", "XMPL0"), ("XMPL1", "XMPL2"), ("XMPL1", "XMPL2"), ("XMPL3", "XMPL4"), ("XMPS1", "XMPS2"),
+              ("XMPQ3", "XMPQ1"), ("XMPQ4", "XMPQ2"), ("XMPQ5", None)]
+LATCH_NMOS = [("XMNL3", "XMNL4"), ("XMNR1", "XMNR2"), ("XMNR3", "XMNR4"), ("XMNS1", "XMNS2"),
+              ("XMNQ3", "XMNQ1"), ("XMNQ4", "XMNQ2"), ("XMNQ5", None)]
+PAIRS = [("XCMP/XPB", "XCMP/XMB"), ("XCMP/DP", "XCMP/DM"), ("XCMP/OP", "XCMP/OM"), ("XCMP/XP", "XCMP/XM")] + \
+    [(f"XCMP/RP{k}", f"XCMP/RM{k}") for k in range(1, 8)]
+LINKED = {"XCMP/OP", "XCMP/OM"}     # joined between the comparator's channels on Metal5, never on the spines
+
+
+def in_latch(dev):
+    names = {f"XCMP/{n}" for pair in LATCH_PMOS + LATCH_NMOS for n in pair if n}
+    return dev.name in names
 
 
 def row_items(devices):
@@ -423,7 +445,7 @@ def row_items(devices):
     mos, resistors = [], []
     by_name = {d.name: d for d in devices}
     for dev in devices:
-        if dev.name.startswith("XMAST/XMS") or dev.name in partners:
+        if dev.name.startswith("XMAST/XMS") or dev.name in partners or in_latch(dev):
             continue
         if dev.model in ("sg13_lv_nmos", "sg13_lv_pmos"):
             fingers = int(dev.params.get("ng", "1"))
@@ -434,9 +456,84 @@ def row_items(devices):
                 mos.append(group)
             else:
                 mos.append([(dev, fingers)] * fingers)
+        elif dev.model == "rppd" and dev.name.startswith("XCMP/"):
+            continue
         elif dev.model == "rppd" or (dev.model == "cap_cmim" and not dev.name.startswith(("XMAST/", "XB1/"))):
             resistors.append(dev)
     return mos, resistors
+
+
+def draw_latch(canvas, devices, axis, y):
+    """The latch row below y, mirrored about the axis; returns its terminals and its lowest point."""
+    by_name = {d.name: d for d in devices}
+    fingers = lambda name: int(by_name[name].params.get("ng", "1"))
+    height = max(by_name[f"XCMP/{n}"].um("w") / fingers(f"XCMP/{n}") for pair in LATCH_PMOS + LATCH_NMOS
+                 for n in pair if n)
+    base = y - height
+    terminals = []
+
+    def tap(polarity, u):
+        cell, supply = ("ptap1", "VSS") if polarity == "n" else ("ntap1", "VDD")
+        for x in (axis + u, axis - u - 1.0):
+            canvas.pcell(cell, {"w": "1u", "l": "1u"}, x, base)
+            canvas.stack(x + 0.5, base + 0.5, 1, 3)
+            terminals.append((supply, x + 0.5, base + 0.5))
+
+    # a tie at the axis, at both ends of the PMOS and every 12 um
+    canvas.pcell("ntap1", {"w": "1u", "l": "1u"}, axis - 0.5, base)
+    canvas.stack(axis, base + 0.5, 1, 3)
+    terminals.append(("VDD", axis, base + 0.5))
+    u, since = 1.9, 0.0
+    for polarity, slots in (("p", LATCH_PMOS), ("n", LATCH_NMOS)):
+        if polarity == "n":
+            u += 2.0
+            since = TAP_EVERY
+        for left, right in slots + [(None, None)]:
+            if since >= TAP_EVERY or left is None:
+                tap(polarity, u)
+                u += 2.4
+                since = 0.0
+            if left is None:
+                break
+            u += 0.9
+            for name, x, flip in ((left, axis - u, True), (right, axis + u, False)):
+                if name is None:
+                    continue
+                dev = by_name[f"XCMP/{name}"]
+                points = draw_mos(canvas, dev, fingers(dev.name), x, base, flip)
+                drain, gate, source, _ = dev.nets
+                terminals += [(gate, *points["G"]), (source, *points["S"]), (drain, *points["D"])]
+            step = points["width"] + 1.1
+            u += step
+            since += step + 0.9
+        if polarity == "p":
+            well = u - 0.4
+            canvas.box("nwell", axis - well, base - 1.3, axis + well, base + height + 1.5)
+    return terminals, base, height, (axis - u, axis + u)
+
+
+def draw_loads(canvas, devices, axis, y):
+    """The preamplifier's load strings below y, RP to the left of the axis and RM to the right."""
+    strings = [[d for d in devices if d.name == f"XCMP/XR{side}{k}"] for side in "PM" for k in range(1, 9)]
+    strings = [s[0] for s in strings]
+    height = max(d.um("l") for d in strings)
+    base = y - height
+    terminals = []
+    for k in range(8):
+        for dev, sign in ((strings[k], -1), (strings[8 + k], 1)):
+            w, l = dev.um("w"), dev.um("l")
+            near = axis + sign * (1.5 + 3.0 * k)
+            x = min(near, near + sign * w)
+            canvas.pcell("rppd", {"w": f"{w:g}u", "l": f"{l:g}u", "b": 0}, x, base)
+            top_y, bottom_y = base + l + 0.28, base - 0.28
+            canvas.stack(x + w / 2, top_y, 1, 3)
+            canvas.stack(x + w / 2, bottom_y, 1, 2)
+            # the bottom terminal steps outwards, clear of the next segment's top
+            far = x + w / 2 + sign * (w / 2 + 0.8)
+            canvas.box("m2", x + w / 2, bottom_y - 0.2, far + sign * 0.2, bottom_y + 0.2)
+            canvas.stack(far, bottom_y, 2, 3)
+            terminals += [(dev.nets[0], x + w / 2, top_y), (dev.nets[1], far, bottom_y)]
+    return terminals, base, height, (axis - 1.5 - 3.0 * 8, axis + 1.5 + 3.0 * 8)
 
 
 def pack(groups, width):
@@ -462,13 +559,28 @@ def draw_rows(canvas, devices, x0, y_top):
 
     # devices on VC share the row next to the array, so VC stays short
     rows = [("mos", [(kind, [g for g in on_ramp if polarity(g) == kind]) for kind in "pn"])]
+    rows += [("latch", None), ("loads", None)]
     rows += [("mos", [("p", r)]) for r in pack([g for g in rest if polarity(g) == "p"], ROW_WIDTH)]
     rows += [("mos", [("n", r)]) for r in pack([g for g in rest if polarity(g) == "n"], ROW_WIDTH)]
     rows.append(("r", resistors))
     channels = []
     y = y_top
+    pair_x = []
     for kind, items in rows:
         terminals = []
+        if kind in ("latch", "loads"):
+            members = [d for d in devices if (in_latch(d) if kind == "latch" else
+                                              d.name.startswith("XCMP/XR"))]
+            nets_here = {net for dev in members for net in dev.nets[:3 if kind == "latch" else 2]} | {"VDD", "VSS"}
+            channel_height = 1.0 + TRACK * (len(nets_here) + 8)
+            axis = (min(pair_x) + max(pair_x)) / 2
+            draw = draw_latch if kind == "latch" else draw_loads
+            terminals, base, height, (left, right) = draw(canvas, devices, axis, y - channel_height - 2.0)
+            top_of_row = base + height + (1.6 if kind == "latch" else 2.4)
+            channels.append({"terminals": terminals, "base": top_of_row + 0.6, "left": left, "right": right,
+                             "axis": axis})
+            y = base - 2.0 - (1.0 if kind == "latch" else 0.0)
+            continue
         if kind == "r":
             height = max(d.um("l") if d.model == "rppd" else d.um("w") + 2.4 for d in items)
         else:
@@ -524,6 +636,8 @@ def draw_rows(canvas, devices, x0, y_top):
                         break
                     x += 0.9
                     points = draw_mos(canvas, dev, fingers, x, base)
+                    if dev.name in ("XCMP/XMP1", "XCMP/XMP2"):
+                        pair_x.append(points["G"][0] + 0.5 + 0.34 + dev.um("l") / 2)
                     drain, gate, source, _ = dev.nets
                     terminals += [(gate, *points["G"]), (source, *points["S"]), (drain, *points["D"])]
                     step = points["width"] + 1.1
@@ -534,6 +648,8 @@ def draw_rows(canvas, devices, x0, y_top):
                 x += 2.0
         top_of_row = base + height + (2.4 if kind == "r" else 1.6)
         channels.append({"terminals": terminals, "base": top_of_row + 0.6, "left": x0, "right": x})
+        if pair_x and len(channels) == 1:
+            channels[0]["axis"] = (min(pair_x) + max(pair_x)) / 2
         y = base - 2.0
     return channels
 
@@ -547,7 +663,7 @@ def route(canvas, channels, array, bus_top, spine_x0, ports):
         for net in {t[0] for t in channel["terminals"]}:
             count[net] = count.get(net, 0) + 1
     bus_nets = bus_order(array)
-    global_nets = sorted(({n for n, c in count.items() if c > 1} | set(bus_nets) | set(ports)) - {"VC"})
+    global_nets = sorted(({n for n, c in count.items() if c > 1} | set(bus_nets) | set(ports)) - {"VC"} - LINKED)
     spine_x = {net: spine_x0 + i * TRACK for i, net in enumerate(global_nets)}
     reach = {net: [] for net in global_nets}
 
@@ -577,12 +693,24 @@ def route(canvas, channels, array, bus_top, spine_x0, ports):
             canvas.square("v3", x, y, 0.19)
 
     # CHANNELS
+    # The comparator's channels keep each pair on one level, or on two, between VSS shields that run to the
+    # VSS spine, and join OP and OM on Metal5 at points mirrored about the axis.
+    axis = channels[0].get("axis")
+    reach_out = max(abs(t[1] - axis) for c in channels if "axis" in c and c is not channels[0]
+                    for t in c["terminals"] if t[0] in LINKED) + 1.0 if axis is not None else 0.0
+    links = {net: [] for net in LINKED}
     for channel in channels:
         terminals = channel["terminals"]
-        nets = sorted({t[0] for t in terminals} - {"VC"}, key=lambda n: min(t[1] for t in terminals if t[0] == n))
-        track = {net: channel["base"] + 0.5 + i * TRACK for i, net in enumerate(nets)}
+        if "axis" in channel:
+            extra = {"XCMP/OP": [axis - reach_out], "XCMP/OM": [axis + reach_out]}
+            levels, shields = symmetric_levels(terminals, extra)
+        else:
+            extra = {}
+            nets = sorted({t[0] for t in terminals} - {"VC"}, key=lambda n: min(t[1] for t in terminals if t[0] == n))
+            levels, shields = dict(zip(nets, range(len(nets)))), []
+        track = {net: channel["base"] + 0.5 + level * TRACK for net, level in levels.items()}
         if any(t[0] == "VC" for t in terminals):
-            track["VC"] = channel["base"] + 0.5 + (len(nets) + 2) * TRACK
+            track["VC"] = channel["base"] + 0.5 + (max(levels.values()) + 3) * TRACK
             canvas.box("m4", link - 0.15, track["VC"] - 0.15, link + 0.15, track["VC"] + 0.15)
             canvas.box("m3", link - 0.1, track["VC"] - 0.15, link + 0.1, vc_bus + 0.15)
             for y in (track["VC"], vc_bus):
@@ -592,12 +720,24 @@ def route(canvas, channels, array, bus_top, spine_x0, ports):
             canvas.box("m3", x - 0.1, y, x + 0.1, track[net] + 0.15)
             canvas.square("v3", x, track[net], 0.19)
         for net in track:
-            xs = [t[1] for t in terminals if t[0] == net] + ([link] if net == "VC" else [])
+            xs = [t[1] for t in terminals if t[0] == net] + ([link] if net == "VC" else []) + extra.get(net, [])
             end = spine_x.get(net, max(xs))
             canvas.box("m4", min(xs) - 0.15, track[net] - 0.15, end + 0.15, track[net] + 0.15)
             if net in spine_x:
                 canvas.square("v3", end, track[net], 0.19)
                 reach[net].append(track[net])
+            for x in extra.get(net, []):
+                canvas.stack(x, track[net], 4, 5)
+                links[net].append((x, track[net]))
+        for level, start in shields:
+            y = channel["base"] + 0.5 + level * TRACK
+            canvas.box("m4", start - 0.15, y - 0.15, spine_x["VSS"] + 0.15, y + 0.15)
+            canvas.square("v3", spine_x["VSS"], y, 0.19)
+            reach["VSS"].append(y)
+    for net, points in links.items():
+        if points:
+            x = points[0][0]
+            canvas.box("m5", x - 0.2, min(y for _, y in points) - 0.2, x + 0.2, max(y for _, y in points) + 0.2)
 
     # SPINES AND PORT LABELS
     for net in global_nets:
@@ -606,6 +746,38 @@ def route(canvas, channels, array, bus_top, spine_x0, ports):
         canvas.box("m3", x - 0.1, min(ys) - 0.15, x + 0.1, max(ys) + 1.0)
         if net in ports:
             canvas.label(net, x, max(ys) + 0.6)
+
+
+def symmetric_levels(terminals, extra):
+    """Track levels: other nets lowest, then each pair between VSS shields, sharing a level where the halves
+    do not overlap. Returns the levels and the shields as (level, left end)."""
+    span = {}
+    for net, x, _ in terminals:
+        if net != "VC":
+            low, high = span.get(net, (x, x))
+            span[net] = (min(low, x), max(high, x))
+    for net, xs in extra.items():
+        if net in span:
+            span[net] = (min(span[net][0], *xs), max(span[net][1], *xs))
+    pairs = [(p, m) for p, m in PAIRS if p in span and m in span]
+    paired = {n for pair in pairs for n in pair}
+    others = sorted((n for n in span if n not in paired), key=lambda n: span[n][0])
+    levels = dict(zip(others, range(len(others))))
+    if not pairs:
+        return levels, []
+    start = min(span[n][0] for n in paired) - 1.0
+    level = len(others)
+    shields = [(level, start)]
+    for p, m in pairs:
+        if span[p][1] + 1.0 < span[m][0]:
+            levels[p] = levels[m] = level + 1
+            level += 2
+        else:
+            levels[p], levels[m] = level + 1, level + 3
+            shields.append((level + 2, start))
+            level += 4
+        shields.append((level, start))
+    return levels, shields
 
 
 def bus_order(array):
