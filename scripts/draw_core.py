@@ -572,7 +572,7 @@ def draw_rows(canvas, devices, x0, y_top):
             members = [d for d in devices if (in_latch(d) if kind == "latch" else
                                               d.name.startswith("XCMP/XR"))]
             nets_here = {net for dev in members for net in dev.nets[:3 if kind == "latch" else 2]} | {"VDD", "VSS"}
-            channel_height = 1.0 + TRACK * (len(nets_here) + 8)
+            channel_height = 1.0 + TRACK * (len(nets_here) + 12)
             axis = (min(pair_x) + max(pair_x)) / 2
             draw = draw_latch if kind == "latch" else draw_loads
             terminals, base, height, (left, right) = draw(canvas, devices, axis, y - channel_height - 2.0)
@@ -587,7 +587,9 @@ def draw_rows(canvas, devices, x0, y_top):
             height = max(dev.um("w") / fingers for _, groups in items for group in groups for dev, fingers in group)
         members = items if kind == "r" else [dev for _, groups in items for group in groups for dev, _ in group]
         nets_here = {net for dev in members for net in dev.nets[:3 if kind != "r" else 2]}
-        channel_height = 1.0 + TRACK * (len(nets_here) + 5)
+        # the input pair's outputs cross over in this channel, which takes six levels more
+        crossover = 6 if any(dev.name == "XCMP/XMP1" for dev in members) else 0
+        channel_height = 1.0 + TRACK * (len(nets_here) + 5 + crossover)
         base = y - channel_height - height - 2.0
         x = x0
         since_tap = TAP_EVERY
@@ -703,32 +705,44 @@ def route(canvas, channels, array, bus_top, spine_x0, ports):
         terminals = channel["terminals"]
         if "axis" in channel:
             extra = {"XCMP/OP": [axis - reach_out], "XCMP/OM": [axis + reach_out]}
-            levels, shields = symmetric_levels(terminals, extra)
+            tracks, jogs, crossing, shields = symmetric_tracks(terminals, extra, axis)
         else:
-            extra = {}
+            extra, jogs, crossing, shields = {}, [], {}, []
             nets = sorted({t[0] for t in terminals} - {"VC"}, key=lambda n: min(t[1] for t in terminals if t[0] == n))
-            levels, shields = dict(zip(nets, range(len(nets)))), []
-        track = {net: channel["base"] + 0.5 + level * TRACK for net, level in levels.items()}
+            tracks = [(net, i, None, None) for i, net in enumerate(nets)]
+        height = lambda level: channel["base"] + 0.5 + level * TRACK
+        track = {net: height(level) for net, level, _, _ in tracks}
+        for net, (left, right) in crossing.items():
+            track[net] = lambda x, left=left, right=right: height(left if x < axis else right)
+        level_y = lambda net, x: track[net](x) if callable(track[net]) else track[net]
         if any(t[0] == "VC" for t in terminals):
-            track["VC"] = channel["base"] + 0.5 + (max(levels.values()) + 3) * TRACK
+            track["VC"] = height(max(level for _, level, _, _ in tracks) + 3)
             canvas.box("m4", link - 0.15, track["VC"] - 0.15, link + 0.15, track["VC"] + 0.15)
             canvas.box("m3", link - 0.1, track["VC"] - 0.15, link + 0.1, vc_bus + 0.15)
             for y in (track["VC"], vc_bus):
                 canvas.square("v3", link, y, 0.19)
             canvas.label("VC", link, track["VC"] + 1.0)
+            tracks.append(("VC", None, None, None))
         for net, x, y in terminals:
-            canvas.box("m3", x - 0.1, y, x + 0.1, track[net] + 0.15)
-            canvas.square("v3", x, track[net], 0.19)
-        for net in track:
-            xs = [t[1] for t in terminals if t[0] == net] + ([link] if net == "VC" else []) + extra.get(net, [])
-            end = spine_x.get(net, max(xs))
-            canvas.box("m4", min(xs) - 0.15, track[net] - 0.15, end + 0.15, track[net] + 0.15)
+            canvas.box("m3", x - 0.1, y, x + 0.1, level_y(net, x) + 0.15)
+            canvas.square("v3", x, level_y(net, x), 0.19)
+        for net, x, low, high in jogs:
+            canvas.box("m3", x - 0.1, height(min(low, high)) - 0.15, x + 0.1, height(max(low, high)) + 0.15)
+            for level in (low, high):
+                canvas.square("v3", x, height(level), 0.19)
+        for net, level, left, right in tracks:
+            y = track[net] if level is None else height(level)
+            if left is None or net in spine_x:
+                xs = [t[1] for t in terminals if t[0] == net] + ([link] if net == "VC" else []) + extra.get(net, [])
+                left, right = min(xs), spine_x.get(net, max(xs))
+            canvas.box("m4", left - 0.15, y - 0.15, right + 0.15, y + 0.15)
             if net in spine_x:
-                canvas.square("v3", end, track[net], 0.19)
-                reach[net].append(track[net])
-            for x in extra.get(net, []):
-                canvas.stack(x, track[net], 4, 5)
-                links[net].append((x, track[net]))
+                canvas.square("v3", right, y, 0.19)
+                reach[net].append(y)
+        for net, xs in extra.items():
+            for x in xs:
+                canvas.stack(x, level_y(net, x), 4, 5)
+                links[net].append((x, level_y(net, x)))
         for level, start in shields:
             y = channel["base"] + 0.5 + level * TRACK
             canvas.box("m4", start - 0.15, y - 0.15, spine_x["VSS"] + 0.15, y + 0.15)
@@ -748,9 +762,11 @@ def route(canvas, channels, array, bus_top, spine_x0, ports):
             canvas.label(net, x, max(ys) + 0.6)
 
 
-def symmetric_levels(terminals, extra):
-    """Track levels: other nets lowest, then each pair between VSS shields, sharing a level where the halves
-    do not overlap. Returns the levels and the shields as (level, left end)."""
+def symmetric_tracks(terminals, extra, axis):
+    """Tracks as (net, level, left, right): other nets lowest, then each pair between VSS shields, on one level
+    where its halves do not overlap. Halves that overlap cross over at the axis (P from level 1 to 2 over a
+    bridge on 3, M from 2 to 1 under one on 0), so each half has the other's track below it on the far side.
+    Returns the tracks, the M3 jogs as (net, x, level, level), the level of a net at x, and the shields."""
     span = {}
     for net, x, _ in terminals:
         if net != "VC":
@@ -762,22 +778,30 @@ def symmetric_levels(terminals, extra):
     pairs = [(p, m) for p, m in PAIRS if p in span and m in span]
     paired = {n for pair in pairs for n in pair}
     others = sorted((n for n in span if n not in paired), key=lambda n: span[n][0])
-    levels = dict(zip(others, range(len(others))))
+    tracks = [(net, i, *span[net]) for i, net in enumerate(others)]
+    jogs, crossing = [], {}
     if not pairs:
-        return levels, []
+        return tracks, jogs, crossing, []
     start = min(span[n][0] for n in paired) - 1.0
     level = len(others)
-    shields = [(level, start)]
+    shields = [level]
+    inner, outer = 0.5, 1.1
     for p, m in pairs:
         if span[p][1] + 1.0 < span[m][0]:
-            levels[p] = levels[m] = level + 1
+            tracks += [(p, level + 1, *span[p]), (m, level + 1, *span[m])]
             level += 2
         else:
-            levels[p], levels[m] = level + 1, level + 3
-            shields.append((level + 2, start))
-            level += 4
-        shields.append((level, start))
-    return levels, shields
+            low, high = min(span[p][0], span[m][0]), max(span[p][1], span[m][1])
+            bridge_m, one, two, bridge_p = (level + 1 + 2 * k for k in range(4))
+            tracks += [(p, one, low, axis - inner), (p, bridge_p, axis - inner, axis + outer), (p, two, axis + outer, high),
+                       (m, two, low, axis - outer), (m, bridge_m, axis - outer, axis + inner), (m, one, axis + inner, high)]
+            jogs += [(p, axis - inner, one, bridge_p), (p, axis + outer, bridge_p, two),
+                     (m, axis - outer, two, bridge_m), (m, axis + inner, bridge_m, one)]
+            crossing[p], crossing[m] = (one, two), (two, one)
+            shields += [level + 2, level + 4, level + 6]
+            level += 8
+        shields.append(level)
+    return tracks, jogs, crossing, [(shield, start) for shield in shields]
 
 
 def bus_order(array):
