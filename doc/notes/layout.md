@@ -4,12 +4,13 @@ The core (`core`: the tuner with `opamp_ref`, the comparator, the master bank an
 by `scripts/draw_core.py` on the kit's PCells, one instance at a time, into build/gds/core.gds. The script reads
 the six SPICE cells, flattens them and draws every device that they hold, so the drawing follows the netlists
 and the generated banks without a second copy of the circuit. `make build` draws the core and runs
-`scripts/kit_rules.py` on it. `signoff run signoff/core.toml` takes about 12 s.
+`scripts/kit_rules.py` on it. `signoff run signoff/core.toml -j 2` takes about 2.5 minutes, most of it the
+comparator's offset search at three corners.
 
 ![Drawn core](../layout_core.png)
 
 The plot is `scripts/plot_layout.py` run on build/gds/core.gds (the kit's layer colours, device texts hidden).
-The core measures 319 um by 699 um. The bank array is the upper part, the transistor rows are below it.
+The core measures 296 um by 752 um. The bank array is the upper part, the transistor rows are below it.
 
 ## Bank array
 
@@ -68,41 +69,112 @@ strip in rows 6 and 7).
 ## Transistor rows
 
 The devices on VC (reset pair and its dummies, the steering switch on VC, the comparator's input pair) share the
-row next to the array, so VC has one short track and drops straight to the bus at the left. The other MOS
-devices follow in netlist order in PMOS rows, then NMOS rows, and the resistors (Rn's 64 segments among them)
-and `opamp_ref`'s 52 um compensation MIM take the last row. Every finger of a multi-finger device is its own ng=1 PCell with w/ng,
-which LVS merges back. The input pairs of the preamplifier (16 fingers) and of `opamp_ref` (32 fingers) each take one row in
-ABBA order, with a tie before the pair and after each quartet. Each MOS row has a substrate or well tie at least every 12 um. Each row has a channel above it with
-a Metal4 track per net, Metal3 drops from the terminals, and nets that leave a channel meet on Metal3 spines to
-the right of everything. Every port of `core` is labelled on Metal3 in the top cell, VC on its drop to the bus.
+row next to the array, so VC has one short track and drops straight to the bus at the left. The comparator's
+latch and its preamplifier loads take the next two rows (see below). The other MOS devices follow in netlist
+order in PMOS rows, then NMOS rows, and the resistors (Rn's 64 segments among them) and `opamp_ref`'s 52 um
+compensation MIM take the last row. Every finger of a multi-finger device is its own ng=1 PCell with w/ng,
+which LVS merges back. The input pairs of the preamplifier (16 fingers) and of `opamp_ref` (32 fingers) each
+take one row in ABBA order, with a tie before the pair and after each quartet. Each MOS row has a substrate or
+well tie at least every 12 um. Each row has a channel above it with a Metal4 track per net, Metal3 drops from
+the terminals, and nets that leave a channel meet on Metal3 spines to the right of everything. Every port of
+`core` is labelled on Metal3 in the top cell, VC on its drop to the bus.
+
+## Comparator
+
+The comparator is drawn as two mirror-image halves about the centre of its input pair. The P half (INP's
+side, OM, DP, XP, XPB) lies to the left, the M half to the right.
+
+- The StrongARM latch, the SR inverters and the output latch take one row under the pair's row: PMOS in the
+  middle under one n-well with a tie on the axis, NMOS at both ends. The left half's fingers are the kit's
+  PCells mirrored, so drops, ties and pads lie at mirrored places. The tail device's two fingers sit one on
+  each side of the axis. The output latch is not symmetric in the schematic (a NAND2 on Q, a NAND3 on QB), so
+  its third NMOS and PMOS on the QB side face empty slots.
+- The load strings RP and RM (eight 30 um segments each) take the row below, RP1 and RM1 next to the axis.
+- OP and OM run from the pair's channel to the latch's and the loads' channels on one Metal5 line each, at
+  points mirrored about the axis. No comparator net inside these three channels goes to the spines.
+- In these channels the other nets take the lowest tracks, and each pair (XPB and XMB, DP and DM, OP and OM,
+  XP and XM, the load taps) lies above them between VSS tracks that run to the VSS spine. Where a pair's
+  halves do not overlap they share one level, so both see the same neighbours.
+- XP and XM (cross-coupled gates) and OP and OM in the pair's channel (interleaved drains) overlap. They
+  cross over at the axis on four levels: P's half runs on level 1 on the left and level 2 on the right with a
+  bridge on level 3, M's half the other way with its bridge on level 0, and both bridges are 2.2 um long. Each
+  half's drops on the far side thus cross the other half's track, and the drops on its own side cross
+  nothing of the pair. Both halves take the same length.
+
+The offset is measured by `benches/comparator_offset.sp` on the `core` cell (row `comparator_offset` in
+signoff/core.toml, at most ±0.5 mV at every corner). VREF1 is fed at 0.4 V through 100 ohm and VC through
+1 kohm onto the master bank at code 9, with TUNE_EN high and the ramp stopped. One strobe is made per run,
+48 ns after a reset, and the output is read 30 ns later. A bisection of 14 strobes over ±40 mV on VC gives
+the trip point, and `offset_mv` is VC minus VREF1 there (positive when the comparator trips with VC still
+above VREF1). PBIAS comes from a 2 um by 1 um PMOS at 5 uA in the bench. No mismatch is drawn.
+
+| Corner | Schematic | Extracted, commit 7398214 | Extracted, commit b05b319 |
+|---|---|---|---|
+| tt | +0.086 mV | +19.2 mV | +0.145 mV |
+| ss_cold | +0.086 mV | no trip within ±100 mV | +0.003 mV |
+| ff_hot | −0.228 mV | +26.8 mV | +0.209 mV |
+
+At commit 7398214 and ss_cold the latch's clock (CLKN) fell 16.5 ns after the clock edge, and 30 ns after the
+edge XP stood at 0.85 V and the output had not followed, so no trip was found (the search was widened to
+±100 mV for this figure only). Couplings and totals of the comparator nodes, extracted:
+
+| Node or coupling, P half against M half | Commit 7398214 | Commit b05b319 |
+|---|---|---|
+| OP, OM in all | 192.5, 218.1 fF | 51.8, 52.0 fF |
+| DP, DM in all | 180.9, 176.9 fF | 19.4, 19.4 fF |
+| XP, XM in all | 190.6, 195.0 fF | 46.6, 46.7 fF |
+| XPB, XMB in all | 170.2, 146.3 fF | 15.8, 16.1 fF |
+| XP, XM to the preamplifier's tail | 0.2, 54.2 fF | 0, 0 |
+| OP, OM to the tail | 14.4, 46.0 fF | 3.0, 2.8 fF |
+| OP to DP, OM to DM | 32.0, 30.3 fF | 0.63, 0.63 fF |
+| OM to DP, OP to DM | 31.1, 0.1 fF | 0, 0 |
+| DP to XP, DM to XM | 41.2, 31.9 fF | 1.80, 1.80 fF |
+| DM to XP, DP to XM | 2.8, 2.5 fF | 1.50, 1.50 fF |
+| DM to XPB, DP to XMB | 37.4, 0.1 fF | 0, 0 |
+| DP, DM to CLKN | 1.1, 11.5 fF | 0.22, 0.24 fF |
+| XP, XM to CLKN | 1.2, 1.6 fF | 0.79, 0.81 fF |
+| XP to XM | 73.2 fF | 1.6 fF |
+| OP to OM | 25.1 fF | 0.8 fF |
+
+Most of what is left on these nodes is the VSS shields. XPB and XMB differ by 0.3 fF, which the output
+latch's unequal inputs bring. With the extracted netlist of the first drawing of this layout, 0.7 fF more on
+XP moved the offset by −0.52 mV at tt, and 3.8 fF more on OP by +0.34 mV. The latch nodes must therefore
+match to about 0.1 fF.
 
 ## Extracted results
 
-`signoff run signoff/core.toml` at commit 8507b4e: zero DRC errors, an LVS match, and the planted fault caught
-by LVS. `core_tracking` on the extracted netlist (bench `core_track`, the largest deviation of slave minus
-master from its mean over codes 0, 9, 15, 16, 24 and 31, as a share of the slave at that code, as in
-`bank_match`), with the mean printed as `core_track.offset_ff`:
+`signoff run signoff/core.toml` at commit b05b319: zero DRC errors, an LVS match, the planted fault caught by
+LVS, and both rows met (SIGNOFF PASS). `core_tracking` on the extracted netlist (bench `core_track`, the
+largest deviation of slave minus master from its mean over codes 0, 9, 15, 16, 24 and 31, as a share of the
+slave at that code, as in `bank_match`), with the mean printed as `core_track.offset_ff`:
 
-| Corner | Spread of master minus slave, mean removed | Mean of slave minus master |
-|---|---|---|
-| tt | 0.157% | +91.3 fF |
-| ss_cold | 0.159% | +228.1 fF |
-| ff_hot | 0.188% | −35.2 fF |
+| Corner | Spread, commit 8507b4e | Mean, commit 8507b4e | Spread, commit b05b319 | Mean, commit b05b319 |
+|---|---|---|---|---|
+| tt | 0.157% | +91.3 fF | 0.157% | +80.1 fF |
+| ss_cold | 0.159% | +228.1 fF | 0.159% | +216.8 fF |
+| ff_hot | 0.188% | −35.2 fF | 0.188% | −46.4 fF |
 
-At commit 4b15891, before the mismatch cells were merged and with the master allowance taken from the
-schematic, the same bench gave 0.160%, 0.162% and 0.192%, with means of −627, −555 and −689 fF.
+The comparator's rows left the array and the master's and slave's coupling untouched. The mean fell by 11 fF
+because VC carries 10 fF more (see below). At commit 4b15891, before the mismatch cells were merged and with
+the master allowance taken from the schematic, the same bench gave 0.160%, 0.162% and 0.192%, with means of
+−627, −555 and −689 fF.
 
-The extracted core has 12.1 pF of wiring in all (`core.wiring_fF`). VC carries 859 fF of it at commit 8507b4e:
+The extracted core has 11.2 pF of wiring in all at commit b05b319 (`core.wiring_fF`, 12.1 pF at commit
+8507b4e), and VC carries 869 fF of it:
 
-| Coupled to | Commit 4b15891 | Commit 8507b4e |
-|---|---|---|
-| Master switched plates (part of the bit weights) | 277 fF | 306 fF |
-| VSS | 390 fF | 439 fF |
-| O1 | 94 fF | 19 fF |
-| VG1 | 46 fF | 8 fF |
-| Slave bit plates | 30 fF | 33 fF |
-| Other nets (VDD, VCM, comparator tail, reset, master switch gates) | about 50 fF | about 50 fF |
-| All | 891 fF | 859 fF |
+| Coupled to | Commit 4b15891 | Commit 8507b4e | Commit b05b319 |
+|---|---|---|---|
+| Master switched plates (part of the bit weights) | 277 fF | 306 fF | 306 fF |
+| VSS | 390 fF | 439 fF | 451 fF |
+| O1 | 94 fF | 19 fF | 19 fF |
+| VG1 | 46 fF | 8 fF | 8 fF |
+| Slave bit plates | 30 fF | 33 fF | 33 fF |
+| Other nets (VDD, VCM, comparator tail, reset, master switch gates) | about 50 fF | about 50 fF | about 50 fF |
+| All | 891 fF | 859 fF | 869 fF |
+
+The 12 fF more to VSS come from the pair's channel, which is six tracks taller for the crossover and its
+shields, so VC's drops to the top of it are longer. Putting VC's track below the pair's tracks instead made
+it 878 fF, because every OP and OM drop and VC's longer link to the bus then added to it.
 
 O1 and VG1 moved onto VSS: the VSS lines between the bit-row plates cost about 40 fF and took about 18 fF off
 O1. The strips took 29 fF more after they were sized again. Of the 19 fF left on O1, about 5 fF goes to the
@@ -171,6 +243,18 @@ sized again, and cost 0.02% of spread, so they stay.
 - The Via4 pair on the slave tabs stood 0.21 um apart (V4.b asks 0.22 um, 64 errors).
 - The 3.495 um trim, centred in its 6.32 um slot, put its plates 2.5 nm off the grid (mim, Metal5, TopMetal1
   off-grid). The offset of a smaller MIM in its slot is now rounded to 5 nm.
+- The extracted comparator tripped 19 mV early at tt and 27 mV at ff_hot (schematic: 0.09 and −0.23 mV), with
+  equal preamplifier outputs at DC, so the offset was dynamic. The latch, the SR latch and the load strings
+  were placed by the general rows, and every comparator node ran across a full channel to the spines:
+  190 fF on each latch node, with very unequal neighbours (DM 37 fF to XPB and DP 0.1 fF to XMB, XM 54 fF to
+  the preamplifier's tail and XP 0.2 fF). The comparator now has mirrored rows of its own under the input
+  pair, with shielded pairs (section Comparator), and trips within 0.21 mV.
+- The first mirrored drawing stacked XP above XM and OM above OP, where the halves overlap, and read +0.31 mV
+  at tt: XM's drops crossed XP's track and the shield between them, which put 0.7 fF more on XM, and OM's
+  track was 7 um longer than OP's. The crossover at the axis and equal lengths brought both to within 0.2 fF.
+- The bench first read the output 22 ns after the clock edge, as the mismatch deck does. On the extracted
+  core of commit 7398214 the latch's clock fell 10 ns after the edge at tt, and the output was still moving
+  when read. The bench now reads it 30 ns after the edge, in the same clock phase.
 
 ## Kit rules outside the deck
 
