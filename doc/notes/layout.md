@@ -99,14 +99,17 @@ side, OM, DP, XP, XPB) lies to the left, the M half to the right.
   cross over at the axis on four levels: P's half runs on level 1 on the left and level 2 on the right with a
   bridge on level 3, M's half the other way with its bridge on level 0, and both bridges are 2.2 um long. Each
   half's drops on the far side thus cross the other half's track, and the drops on its own side cross
-  nothing of the pair. Both halves take the same length.
+  nothing of the pair. Both halves take the same length. `tests/test_draw_core.py` checks the levels, the
+  lengths and the spacing of the crossover on small cases.
 
 The offset is measured by `benches/comparator_offset.sp` on the `core` cell (row `comparator_offset` in
 signoff/core.toml, at most ±0.5 mV at every corner). VREF1 is fed at 0.4 V through 100 ohm and VC through
 1 kohm onto the master bank at code 9, with TUNE_EN high and the ramp stopped. One strobe is made per run,
 48 ns after a reset, and the output is read 30 ns later. A bisection of 14 strobes over ±40 mV on VC gives
 the trip point, and `offset_mv` is VC minus VREF1 there (positive when the comparator trips with VC still
-above VREF1). PBIAS comes from a 2 um by 1 um PMOS at 5 uA in the bench. No mismatch is drawn.
+above VREF1). PBIAS comes from a 2 um by 1 um PMOS at 5 uA in the bench. No mismatch is drawn. At commit
+b05b319 and tt, VC through 100 ohm read +0.164 mV and through 10 kohm +0.120 mV, against +0.145 mV through
+1 kohm.
 
 | Corner | Schematic | Extracted, commit 7398214 | Extracted, commit b05b319 |
 |---|---|---|---|
