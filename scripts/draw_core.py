@@ -429,7 +429,7 @@ LATCH_PMOS = [("XMPL0", "XMPL0"), ("XMPL1", "XMPL2"), ("XMPL1", "XMPL2"), ("XMPL
 LATCH_NMOS = [("XMNL3", "XMNL4"), ("XMNR1", "XMNR2"), ("XMNR3", "XMNR4"), ("XMNS1", "XMNS2"),
               ("XMNQ3", "XMNQ1"), ("XMNQ4", "XMNQ2"), ("XMNQ5", None)]
 PAIRS = [("XCMP/XPB", "XCMP/XMB"), ("XCMP/DP", "XCMP/DM"), ("XCMP/OP", "XCMP/OM"), ("XCMP/XP", "XCMP/XM")] + \
-    [(f"XCMP/RP{k}", f"XCMP/RM{k}") for k in range(1, 8)]
+    [(f"XCMP/RP{k}", f"XCMP/RM{k}") for k in range(1, 8)] + [("XTUNE/XOPR/N1", "XTUNE/XOPR/N2")]
 LINKED = {"XCMP/OP", "XCMP/OM"}     # joined between the comparator's channels on Metal5, never on the spines
 
 
@@ -567,6 +567,7 @@ def draw_rows(canvas, devices, x0, y_top):
     y = y_top
     pair_x = []
     for kind, items in rows:
+        opamp_x = []
         terminals = []
         if kind in ("latch", "loads"):
             members = [d for d in devices if (in_latch(d) if kind == "latch" else
@@ -587,8 +588,9 @@ def draw_rows(canvas, devices, x0, y_top):
             height = max(dev.um("w") / fingers for _, groups in items for group in groups for dev, fingers in group)
         members = items if kind == "r" else [dev for _, groups in items for group in groups for dev, _ in group]
         nets_here = {net for dev in members for net in dev.nets[:3 if kind != "r" else 2]}
-        # the input pair's outputs cross over in this channel, which takes six levels more
-        crossover = 6 if any(dev.name == "XCMP/XMP1" for dev in members) else 0
+        # an input pair's outputs cross over in its channel, which takes more levels
+        crossover = 6 if any(dev.name == "XCMP/XMP1" for dev in members) else \
+            5 if any(dev.name == "XTUNE/XOPR/XM1" for dev in members) else 0
         channel_height = 1.0 + TRACK * (len(nets_here) + 5 + crossover)
         base = y - channel_height - height - 2.0
         x = x0
@@ -638,8 +640,11 @@ def draw_rows(canvas, devices, x0, y_top):
                         break
                     x += 0.9
                     points = draw_mos(canvas, dev, fingers, x, base)
+                    centre = points["G"][0] + 0.5 + 0.34 + dev.um("l") / 2
                     if dev.name in ("XCMP/XMP1", "XCMP/XMP2"):
-                        pair_x.append(points["G"][0] + 0.5 + 0.34 + dev.um("l") / 2)
+                        pair_x.append(centre)
+                    if dev.name in ("XTUNE/XOPR/XM1", "XTUNE/XOPR/XM2"):
+                        opamp_x.append(centre)
                     drain, gate, source, _ = dev.nets
                     terminals += [(gate, *points["G"]), (source, *points["S"]), (drain, *points["D"])]
                     step = points["width"] + 1.1
@@ -652,6 +657,8 @@ def draw_rows(canvas, devices, x0, y_top):
         channels.append({"terminals": terminals, "base": top_of_row + 0.6, "left": x0, "right": x})
         if pair_x and len(channels) == 1:
             channels[0]["axis"] = (min(pair_x) + max(pair_x)) / 2
+        if opamp_x:
+            channels[-1]["axis"] = (min(opamp_x) + max(opamp_x)) / 2
         y = base - 2.0
     return channels
 
@@ -699,13 +706,15 @@ def route(canvas, channels, array, bus_top, spine_x0, ports):
     # VSS spine, and join OP and OM on Metal5 at points mirrored about the axis.
     axis = channels[0].get("axis")
     reach_out = max(abs(t[1] - axis) for c in channels if "axis" in c and c is not channels[0]
-                    for t in c["terminals"] if t[0] in LINKED) + 1.0 if axis is not None else 0.0
+                    for t in c["terminals"] if t[0] in LINKED) + 1.0
     links = {net: [] for net in LINKED}
     for channel in channels:
         terminals = channel["terminals"]
+        centre = channel.get("axis")
         if "axis" in channel:
-            extra = {"XCMP/OP": [axis - reach_out], "XCMP/OM": [axis + reach_out]}
-            tracks, jogs, crossing, shields = symmetric_tracks(terminals, extra, axis)
+            comparator = any(t[0] in LINKED for t in terminals)
+            extra = {"XCMP/OP": [axis - reach_out], "XCMP/OM": [axis + reach_out]} if comparator else {}
+            tracks, jogs, crossing, shields = symmetric_tracks(terminals, extra, centre)
         else:
             extra, jogs, crossing, shields = {}, [], {}, []
             nets = sorted({t[0] for t in terminals} - {"VC"}, key=lambda n: min(t[1] for t in terminals if t[0] == n))
@@ -713,7 +722,7 @@ def route(canvas, channels, array, bus_top, spine_x0, ports):
         height = lambda level: channel["base"] + 0.5 + level * TRACK
         track = {net: height(level) for net, level, _, _ in tracks}
         for net, (left, right) in crossing.items():
-            track[net] = lambda x, left=left, right=right: height(left if x < axis else right)
+            track[net] = lambda x, left=left, right=right: height(left if x < centre else right)
         level_y = lambda net, x: track[net](x) if callable(track[net]) else track[net]
         if any(t[0] == "VC" for t in terminals):
             track["VC"] = height(max(level for _, level, _, _ in tracks) + 3)
@@ -732,11 +741,14 @@ def route(canvas, channels, array, bus_top, spine_x0, ports):
                 canvas.square("v3", x, height(level), 0.19)
         for net, level, left, right in tracks:
             y = track[net] if level is None else height(level)
-            if left is None or net in spine_x:
+            if left is None or (net in spine_x and net not in crossing):
                 xs = [t[1] for t in terminals if t[0] == net] + ([link] if net == "VC" else []) + extra.get(net, [])
                 left, right = min(xs), spine_x.get(net, max(xs))
+            elif net in spine_x and right == max(r for n, _, _, r in tracks if n == net):
+                # a pair that crosses over leaves for its spine from its right-hand segment
+                right = spine_x[net]
             canvas.box("m4", left - 0.15, y - 0.15, right + 0.15, y + 0.15)
-            if net in spine_x:
+            if right == spine_x.get(net):
                 canvas.square("v3", right, y, 0.19)
                 reach[net].append(y)
         for net, xs in extra.items():
