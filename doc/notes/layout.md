@@ -10,7 +10,7 @@ comparator's offset search at three corners.
 ![Drawn core](../layout_core.png)
 
 The plot is `scripts/plot_layout.py` run on build/gds/core.gds (the kit's layer colours, device texts hidden).
-The core measures 296 um by 752 um. The bank array is the upper part, the transistor rows are below it.
+The core measures 296 um by 755 um. The bank array is the upper part, the transistor rows are below it.
 
 ## Bank array
 
@@ -102,6 +102,13 @@ side, OM, DP, XP, XPB) lies to the left, the M half to the right.
   nothing of the pair. Both halves take the same length. `tests/test_draw_core.py` checks the levels, the
   lengths and the spacing of the crossover on small cases.
 
+`opamp_ref`'s input pair takes the same levels in its own channel: N1 and N2 cross over at the pair's centre
+between VSS shields, and leave for their spines from their right-hand segments. That took N1's coupling to
+the tail from 50 to 3 fF and N1's and N2's to VREF2 from 44 and 46 fF to 1 and 4 fF (extracted, commits
+b05b319 and 55eab3f). N1 and N2 still couple 50 fF to each other, and N1 45 fF to PDI and N2 48 fF
+to GATE, on the spines to the right, which were not rearranged. So do the comparator's tail and clock: the
+tail couples 92 fF to QB and 49 fF to CLKN there. Both are common to the two halves.
+
 The offset is measured by `benches/comparator_offset.sp` on the `core` cell (row `comparator_offset` in
 signoff/core.toml, at most ±0.5 mV at every corner). VREF1 is fed at 0.4 V through 100 ohm and VC through
 1 kohm onto the master bank at code 9, with TUNE_EN high and the ramp stopped. One strobe is made per run,
@@ -146,8 +153,9 @@ match to about 0.1 fF.
 
 ## Extracted results
 
-`signoff run signoff/core.toml` at commit b05b319: zero DRC errors, an LVS match, the planted fault caught by
-LVS, and both rows met (SIGNOFF PASS). `core_tracking` on the extracted netlist (bench `core_track`, the
+`signoff run signoff/core.toml` at commits b05b319 and 55eab3f: zero DRC errors, an LVS match, the planted
+fault caught by LVS, and both rows met (SIGNOFF PASS). Both gave the figures below and the comparator's
+offsets above, to the last digit. `core_tracking` on the extracted netlist (bench `core_track`, the
 largest deviation of slave minus master from its mean over codes 0, 9, 15, 16, 24 and 31, as a share of the
 slave at that code, as in `bank_match`), with the mean printed as `core_track.offset_ff`:
 
@@ -162,8 +170,8 @@ because VC carries 10 fF more (see below). At commit 4b15891, before the mismatc
 the master allowance taken from the schematic, the same bench gave 0.160%, 0.162% and 0.192%, with means of
 −627, −555 and −689 fF.
 
-The extracted core has 11.2 pF of wiring in all at commit b05b319 (`core.wiring_fF`, 12.1 pF at commit
-8507b4e), and VC carries 869 fF of it:
+The extracted core has 11.3 pF of wiring in all at commit 55eab3f (`core.wiring_fF`, 12.1 pF at commit
+8507b4e), and VC carries 869 fF of it at commits b05b319 and 55eab3f:
 
 | Coupled to | Commit 4b15891 | Commit 8507b4e | Commit b05b319 |
 |---|---|---|---|
