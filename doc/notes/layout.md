@@ -81,8 +81,8 @@ the terminals, and nets that leave a channel meet on Metal3 spines to the right 
 
 ## Comparator
 
-The comparator is drawn as two mirror-image halves about the centre of its input pair. The P half (INP's
-side, OM, DP, XP, XPB) lies to the left, the M half to the right.
+The comparator is drawn as two mirror-image halves about the centre of its input pair. The P half (OP, DP,
+XP, XPB and the RP string) lies to the left, the M half to the right.
 
 - The StrongARM latch, the SR inverters and the output latch take one row under the pair's row: PMOS in the
   middle under one n-well with a tie on the axis, NMOS at both ends. The left half's fingers are the kit's
@@ -97,7 +97,7 @@ side, OM, DP, XP, XPB) lies to the left, the M half to the right.
   halves do not overlap they share one level, so both see the same neighbours.
 - XP and XM (cross-coupled gates) and OP and OM in the pair's channel (interleaved drains) overlap. They
   cross over at the axis on four levels: P's half runs on level 1 on the left and level 2 on the right with a
-  bridge on level 3, M's half the other way with its bridge on level 0, and both bridges are 2.2 um long. Each
+  bridge on level 3, M's half the other way with its bridge on level 0, and both bridges are 1.6 um long. Each
   half's drops on the far side thus cross the other half's track, and the drops on its own side cross
   nothing of the pair. Both halves take the same length. `tests/test_draw_core.py` checks the levels, the
   lengths and the spacing of the crossover on small cases.
