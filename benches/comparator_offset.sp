@@ -17,12 +17,12 @@ Vnb nbias 0 0
 
 * LOGIC PINS THROUGH 50 OHM
 * The master sits at code 9 with RAMP_INT and RAMP_RST low, so VC is held by its source on the bank
-* as the stopped ramp holds it. One strobe per run, 48 ns after a reset, read 30 ns later.
+* as the stopped ramp holds it. One strobe per run, 48 ns after a reset, read 58 ns later.
 Vtune tune_src 0 {vdd}
 Rtune tune_src tune_en 50
 Vint ramp_int 0 0
 Vrst ramp_rst 0 0
-Vclk clk_src 0 pulse(0 {vdd} 48n 1n 1n 30n 200n)
+Vclk clk_src 0 pulse(0 {vdd} 48n 1n 1n 60n 200n)
 Rclk clk_src cmp_clk 50
 Ccmpout cmp_out 0 30f
 Vm0 mcode0 0 {vdd}
@@ -58,7 +58,7 @@ while n < 14
   let mid = ($lo + $hi) / 2
   alterparam vc_level = $&mid
   reset
-  tran 0.2n 78n
+  tran 0.2n 106n
   let last = length(v(cmp_out)) - 1
   if v(cmp_out)[last] > v(vdd)[last] / 2
     set hi = $&mid
