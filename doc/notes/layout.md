@@ -112,23 +112,23 @@ tail couples 92 fF to QB and 49 fF to CLKN there. Both are common to the two hal
 The offset is measured by `benches/comparator_offset.sp` on the `core` cell (row `comparator_offset` in
 signoff/core.toml, at most ±0.5 mV at every corner). VREF1 is fed at 0.4 V through 100 ohm and VC through
 1 kohm onto the master bank at code 9, with TUNE_EN high and the ramp stopped. One strobe is made per run,
-48 ns after a reset, and the output is read 30 ns later. A bisection of 14 strobes over ±40 mV on VC gives
+48 ns after a reset, and the output is read 58 ns later, while the clock is still high. A bisection of 14 strobes over ±40 mV on VC gives
 the trip point, and `offset_mv` is VC minus VREF1 there (positive when the comparator trips with VC still
 above VREF1). PBIAS comes from a 2 um by 1 um PMOS at 5 uA in the bench. No mismatch is drawn. At commit
-b05b319 and tt, VC through 100 ohm read +0.164 mV and through 10 kohm +0.120 mV, against +0.145 mV through
+b05b319 and tt (output read 30 ns after the edge), VC through 100 ohm read +0.164 mV and through 10 kohm +0.120 mV, against +0.145 mV through
 1 kohm.
 
-| Corner | Schematic | Extracted, commit 7398214 | Extracted, commit b05b319 |
+| Corner | Schematic | Extracted, commit 7398214 | Extracted, commit 55eab3f |
 |---|---|---|---|
-| tt | +0.086 mV | +19.2 mV | +0.145 mV |
-| ss_cold | +0.086 mV | no trip within ±100 mV | +0.003 mV |
+| tt | +0.086 mV | +17.9 mV | +0.145 mV |
+| ss_cold | +0.086 mV | +11.2 mV | +0.116 mV |
 | ff_hot | −0.228 mV | +26.8 mV | +0.209 mV |
 
-At commit 7398214 and ss_cold the latch's clock (CLKN) fell 16.5 ns after the clock edge, and 30 ns after the
-edge XP stood at 0.85 V and the output had not followed, so no trip was found (the search was widened to
-±100 mV for this figure only). Couplings and totals of the comparator nodes, extracted:
+The figures of commit 7398214 were taken with the search widened to ±100 mV (bench of commit 5c2bc81, run on
+that commit's extracted netlist by hand), the others by `signoff sim` and `signoff run` on the bench of commit
+5c2bc81. Couplings and totals of the comparator nodes, extracted:
 
-| Node or coupling, P half against M half | Commit 7398214 | Commit b05b319 |
+| Node or coupling, P half against M half | Commit 7398214 | Commits b05b319 and 55eab3f |
 |---|---|---|
 | OP, OM in all | 192.5, 218.1 fF | 51.8, 52.0 fF |
 | DP, DM in all | 180.9, 176.9 fF | 19.4, 19.4 fF |
@@ -154,8 +154,8 @@ match to about 0.1 fF.
 ## Extracted results
 
 `signoff run signoff/core.toml` at commits b05b319 and 55eab3f: zero DRC errors, an LVS match, the planted
-fault caught by LVS, and both rows met (SIGNOFF PASS). Both gave the figures below and the comparator's
-offsets above, to the last digit. `core_tracking` on the extracted netlist (bench `core_track`, the
+fault caught by LVS, and both rows met (SIGNOFF PASS). Both gave the figures below to the last digit, and so
+did commit 5c2bc81, whose run gave the comparator's offsets above. `core_tracking` on the extracted netlist (bench `core_track`, the
 largest deviation of slave minus master from its mean over codes 0, 9, 15, 16, 24 and 31, as a share of the
 slave at that code, as in `bank_match`), with the mean printed as `core_track.offset_ff`:
 
@@ -264,8 +264,13 @@ sized again, and cost 0.02% of spread, so they stay.
   at tt: XM's drops crossed XP's track and the shield between them, which put 0.7 fF more on XM, and OM's
   track was 7 um longer than OP's. The crossover at the axis and equal lengths brought both to within 0.2 fF.
 - The bench first read the output 22 ns after the clock edge, as the mismatch deck does. On the extracted
-  core of commit 7398214 the latch's clock fell 10 ns after the edge at tt, and the output was still moving
-  when read. The bench now reads it 30 ns after the edge, in the same clock phase.
+  core of commit 7398214 the latch's clock (CLKN) fell 10 ns after the edge at tt and 16.5 ns after it at
+  ss_cold, and the output was still moving when read. Read 30 ns after the edge, commit 7398214 found no trip
+  at ss_cold, and commit b05b319 read +0.003 mV there. At commit 55eab3f and ss_cold CLKN still falls 16 ns
+  after the edge and the output follows 26 ns after it, because the clock buffers remain in the general rows
+  with CLKN on a spine (255 fF in all). The bench now reads the output 58 ns after the edge, which gives
+  +0.116 mV at ss_cold and leaves tt and ff_hot as they were. The tuned loop must leave the comparator that
+  long, or the clock buffers must move next to the latch.
 
 ## Kit rules outside the deck
 
