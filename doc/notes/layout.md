@@ -4,7 +4,7 @@ The core (`core`: the tuner with `opamp_ref`, the comparator, the master bank an
 by `scripts/draw_core.py` on the kit's PCells, one instance at a time, into build/gds/core.gds. The script reads
 the six SPICE cells, flattens them and draws every device that they hold, so the drawing follows the netlists
 and the generated banks without a second copy of the circuit. `make build` draws the core and runs
-`scripts/kit_rules.py` on it. `signoff run signoff/core.toml -j 2` takes about 2.5 minutes, most of it the
+`scripts/kit_rules.py` on it. `signoff run signoff/core.toml -j 2` takes about 3 minutes, most of it the
 comparator's offset search at three corners.
 
 ![Drawn core](../layout_core.png)
