@@ -1,7 +1,6 @@
 core with one mismatch draw: comparator offset, master against slave bank, ramp current
-.include $ROOT/cells/tuner.spice
-.include $ROOT/cells/core.spice
 .param vref1_level = 0.4
+.param vc_shunt = 100
 
 * SUPPLY, BIAS AND REFERENCES THROUGH 100 OHM
 Vdd vdd 0 {vdd}
@@ -44,10 +43,13 @@ Vvg vg1 0 0.6
 
 * VC TEST PORT
 * The bench's own switch opens 38 ns before the deciding clock edge, so VC floats on the master bank
-* as the held ramp does.
+* as the held ramp does. On the extracted core the switch read open in AC once the operating point had gone
+* through gmin stepping (its floating plates), so a resistor beside it carries the AC measurement and
+* is lifted before the comparator search.
 Vvc vc_src 0 dc 0.4 ac 1
 Rvc vc_src vc_sw 100
 Svc vc_sw vc hold 0 sw
+Rvcac vc_sw vc {vc_shunt}
 Vhold hold 0 pwl(0 1 10n 1 11n 0)
 .model sw sw vt=0.5 vh=0.1 ron=100 roff=1e13
 
@@ -120,6 +122,7 @@ print bank0_pct bank9_pct bank15_pct bank16_pct bank24_pct bank31_pct
 * Bisection on VREF1's source. Each run keeps this sample's draw. Every vector the loop carries lives in
 * the const plot, since each tran makes a plot of its own.
 setplot const
+alterparam vc_shunt = 1e15
 set lo = 0.38
 set hi = 0.42
 let n = 0
@@ -128,7 +131,7 @@ while n < 12
   let mid = ($lo + $hi) / 2
   alterparam vref1_level = $&mid
   reset
-  tran 0.2n 70n
+  tran 0.2n 86n
   let last = length(v(cmp_out)) - 1
   if v(cmp_out)[last] > v(vdd)[last] / 2
     set lo = $&mid

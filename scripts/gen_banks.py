@@ -113,11 +113,14 @@ def master_bank(parasitic_units):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--parasitic-units", type=float, default=17.19,
-                        help="VC parasitic outside the bank, in sub-units. Taken from the extracted core at "
-                             "commit 7b356cf with this bank: core_track at typical read slave minus master as "
-                             "+60.4 fF with 16.69 and +91.3 fF, the designed 1.5 units, with 17.19. The "
-                             "schematic alone wanted 6.41 with the wider reset switch")
+    parser.add_argument("--parasitic-units", type=float, default=24.8,
+                        help="VC parasitic outside the bank, in sub-units, taken from typical locks of the macro "
+                             "with the extracted core. With 17.19, which put core_track's slave minus master at "
+                             "the designed 1.5 units with the tuner and comparator off, the held ramp sat 14.8 mV "
+                             "above VREF1 at the locked code, because the preamplifier's input pair and M1's drain "
+                             "load VC only while tuning. With 24.8 and the stronger window drivers the typical "
+                             "lock holds -1.3 mV at code 15 and +3.6 mV at the code above. The schematic alone "
+                             "wanted 6.41")
     parser.add_argument("--out", default=str(Path(__file__).resolve().parent.parent / "cells"))
     args = parser.parse_args()
     out = Path(args.out)
