@@ -65,17 +65,21 @@ covers each case. Where that run is not built yet, or runs at typical only so fa
      - serious
      - Every switch at VCM sized at ss_cold (long NMOS, PMOS at 0.3 um).
      - ``reference`` bench holds the reset residual at code 31 to 0.5 mV at every corner. Its first CI run read
-       1.09 mV at ss_cold, and the switch was widened by half. The per-bit Ron C run is still to come.
+       1.09 mV at ss_cold, and the switch was widened by half. ``switch_rc`` holds each slave bit's Ron C to 2 ns
+       at every corner (1.85 ns at ss_cold, schematic, after bits 0 and 1 read 2.29 and 2.12 ns).
    * - R10
      - Reset release, window and compare shared clock edges, so edge skew of a nanosecond moved the lock by 0.65%.
      - moderate
      - Step of 8 clocks: 0 to 3 integrate, 4 settle, 5 compare, 6 reset, 7 idle.
-     - ``ctrl_tb`` checks that RAMP_RST never changes on a RAMP_INT edge; the 2 ns skew run is still to come.
+     - ``ctrl_tb`` checks that RAMP_RST never changes on a RAMP_INT edge. ``edge_skew`` moved CMP_CLK and RAMP_RST
+       by 2 ns either way and the trip point by 0.04 mV at most (schematic, three corners).
    * - R11
      - The idle ramp current was dumped into VCM, so the reset level moved with the reference impedance.
      - moderate
      - Dump node of its own, references through 100 ohm in every bench.
-     - Every bench drives VCM, VREF1 and VREF2 through 100 ohm; the 0 ohm against 1 k run is still to come.
+     - Every bench drives VCM, VREF1 and VREF2 through 100 ohm. ``source_impedance`` (schematic) found VREF2 within
+       0.015% at 0 ohm and 1 kohm, but VREF1 through 1 kohm moved the trip by +0.5% to +1.5% and VCM through 1 kohm
+       by up to 0.31%, so both misses stand open in the pending list (VCM's source is now bounded in Ports).
    * - R12
      - A 64-clock bias wait was shorter than the bias start-up.
      - moderate
@@ -85,7 +89,8 @@ covers each case. Where that run is not built yet, or runs at typical only so fa
      - Mismatch budgeted at 2.5 sigma holds all 20 samples only about 78% of the time.
      - moderate
      - Mismatch budgeted at 3 sigma.
-     - ``mismatch`` bench, still to come with the model.
+     - Rows on 3 sigma of 20 samples at ss_cold for each mismatch source (``core_mismatch``,
+       ``resistor_mismatch``); ``mismatch_corner`` itself is still to come with the model.
    * - R14
      - A fault aimed at the mismatch row would rerun it at every corner and stretch CI.
      - moderate
@@ -95,8 +100,9 @@ covers each case. Where that run is not built yet, or runs at typical only so fa
      - The tuned-corner bench locks only the schematic core, so extra extracted capacitance on VC could move the
        real lock by two codes unseen.
      - serious
-     - The lock and the AC of ``tuned`` will run with the extracted core inside the macro at every corner.
-     - Still to come with the drawn core; ``tuned_corner`` stays pending until then.
+     - The lock and the AC of ``tuned`` run with the extracted core inside the macro at every corner.
+     - ``tuned`` with the extracted core. At ff_hot the corner is 273.9 kHz, outside the band, and stands in the
+       pending list (see D3).
    * - C2
      - A half-bridge fed from VDD puts VIN at VDD/2, so at 1.08 V the output sits on the rail.
      - serious
@@ -107,3 +113,58 @@ covers each case. Where that run is not built yet, or runs at typical only so fa
      - serious
      - PD must be held high while VDD rises and until it is valid (datasheet, Ports).
      - ``wake`` starts with PD high during the supply ramp; ``logicreset`` checks every output is known under PD.
+   * - D1
+     - Every master MIM had VC on its top plate, so each bit's switched plate was the Metal5 bottom plate with
+       about 1 fF to substrate per unit. The kit's MIM model has no plate parasitics, so only the drawing shows
+       the resulting code-dependent error, about 1.5% over codes.
+     - serious
+     - Master bit units with VC on the bottom plate and the switched plate on top, fixed units with VC on top
+       over a grounded bottom plate (``gen_banks.py``). ``bank_match`` and ``tuned`` were rerun on the schematic.
+     - ``bank_match`` (schematic) and ``core_tracking`` on the extracted core at every corner (``core_track``).
+   * - D2
+     - Bit 4's units routed to one switch at the array's edge put about 40 fF on VC while the bit is off, 1.1%
+       of spread over codes, which one constant trim cannot take out.
+     - serious
+     - Every master switch at the array's centre with its plate net on the top metals, and each switched track
+       laid over a VC strip sized from the extraction, so a plate's coupling counts while its bit is on and
+       nowhere while it is off.
+     - ``core_tracking`` over codes 0, 9, 15, 16, 24 and 31, including the carry from 15 to 16, on the extracted
+       core at every corner.
+   * - D3
+     - Magic writes wiring as plain capacitors, which stay put at the cap corners while the MIM moves by 10%.
+     - moderate
+     - The drawn VC carries about 0.87 pF of wiring and the master's allowance came to 24.8 sub-units, far above
+       the 200 fF that the budget assumed, so the error is about ±1.5% at the cap corners, not ±0.46%. Signing
+       off the project's own extracted netlist with the wiring as the kit's ``cparasitic`` was tried, and the
+       sign-off command refused both that device and a capacitor whose value scales with the kit's
+       ``cap_cpara``. Less wiring on VC is the fix still to be drawn.
+     - ``tuned`` with the extracted core: 236.1 kHz at ss_cold and 273.9 kHz at ff_hot (code 11 and 20, against 9
+       and 23 on the schematic). ff_hot is outside the band and stands in the pending list.
+   * - D4
+     - A model fed only the comparator offset and the bank ratio sees a third less mismatch than the circuit,
+       and no deck of the core holds Rn against R1.
+     - serious
+     - Short transistor decks give, with one draw each, the comparator offset, the master against the slave at
+       six codes and the ramp current (``core_mismatch``), and Rn against R1 (``resistor_mismatch``).
+     - Rows on the 3-sigma of each figure over 20 samples at ss_cold. The model that takes them per sample is
+       still to come.
+   * - D5
+     - A model with only the integrators' finite bandwidth puts the typical corner 3.2% below the transistors.
+     - serious
+     - The model takes a filter-error factor from a held-code AC of the transistor ladder against the ideal one.
+     - Still to come with the model (``model_corner``).
+   * - D6
+     - A trim MIM below the kit's smallest size could come out of a re-trim.
+     - minor
+     - A trim under the smallest MIM takes one whole fixed unit with it (``gen_banks.py``).
+     - DRC of the drawn core after the re-trim (``signoff run signoff/core.toml``).
+   * - D7
+     - VCM is a load: each tuning step recharges the master from VCM, so a 1 kohm VCM source locked ss_cold two
+       codes high at 231.6 kHz.
+     - serious
+     - The Ports table bounds VCM's source: a buffer of at most 200 ohm at DC, with at most 20 pF or at least
+       10 nF at the pin. A capacitor between those recharges too slowly for the one-clock reset (200 pF behind
+       200 ohm moved ss_cold one code). Between 0 and 500 ohm the ss_cold corner falls 0.23% per 100 ohm at an
+       unchanged code (schematic).
+     - ``tuned_vcm`` at ss_cold through both worst allowed sources, rows ``vcm_source_corner`` and
+       ``vcm_decoupled_corner``.

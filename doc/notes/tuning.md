@@ -54,3 +54,37 @@ The residual at ss_cold fell to 0.18 mV. Doubling them gave 0.04 mV, but the ste
 ff_hot, so we kept 1.5 times. The wider switch adds about 70 fF on VC (1.05% less ramp at code 31 at
 typical), and the master's parasitic allowance went up by the same 1.16 sub-units to 6.41. The `reference`
 deck now runs at `reltol=1e-5`.
+
+## Lock with the extracted core
+
+The first typical lock of the macro with the extracted core landed at code 9 and 300 kHz. The master's VC
+allowance still came from the schematic (6.41 sub-units), while the drawn VC carried 1.54 pF of wiring, so the
+ramp never reached VREF1. The layout took VC's wiring down to 0.87 pF, and the allowance was taken again.
+
+The allowance was first set so that `core_track` (the master against the slave by AC, with the tuner and
+comparator off) read the designed 1.5 sub-units of offset at tt. That gave 17.19 sub-units, and the lock then held
+the ramp 14.8 mV above VREF1 at its code. The preamplifier's input pair, M1's drain and the steering switch load
+VC only while tuning, and the schematic's 6.41 sub-units held them, so an AC of the idle core misses them. We took
+the allowance from typical locks instead: 24.8 sub-units hold -1.31 mV at code 15 and +3.62 mV at code 16
+(`tuned`, tt, extracted core, commit ed607da).
+
+The same first locks decided with the ramp 15 to 19 mV above VREF1. The drawn comparator's latch had up to 54 fF
+of coupling on one side that the other lacked, which the layout notes describe. Mirrored halves brought the
+extracted offset to +0.12 to +0.21 mV.
+
+The window and reset drivers in `tuner` were sized for the schematic, with no wire on INTP, INTB, RSTP and RSTB.
+The drawing puts 210 to 340 fF on each. They are now four times wider, which moved the ss_cold lock from code 12
+(229.5 kHz) to code 11 (236.1 kHz) and ff_hot's held ramp by 1.9 mV at an unchanged code.
+
+## Corner spread with the extracted core
+
+With the extracted core the tuned corner reads 236.1 kHz at ss_cold (code 11), 253.7 kHz at tt (code 15) and
+273.9 kHz at ff_hot (code 20), against codes 9, 15 and 23 and 250.6 to 256.8 kHz on the schematic (`tuned`,
+commit ed607da, extracted core). ff_hot is outside 235 to 265 kHz. Schematic locks with the same cells (allowance
+24.8, so every code sits higher) land at codes 19, 24 and 31 (saturated): -5 and at least +7 codes from tt,
+against -6 and +8 before, so the cells did not change the spread. The drawn core did. About 18 sub-units of the master's 24.8 are extracted wiring, which stays put while the MIM moves by 10% at
+the cap corners. That accounts for about one code at each end; the rest of the three codes at ff_hot is not
+explained yet. The off master plates, which follow VC below ground and leak through their switches at hot, are one
+candidate. Shifting the filter's pre-distortion cannot help, because the spread (236 to 274 kHz) is wider than
+the band. The corner stays in the pending list until VC's wiring is cut by about a factor of four or the spread is
+otherwise understood.
