@@ -122,6 +122,17 @@ loads VC, so the master's VC allowance in `gen_banks.py` must be taken again wit
 latch input kicks harder at the crossing where the kickback already misses (see the crossings notes). The
 comparator was not changed.
 
+A second attempt, drawn and extracted but not kept in the tree, gave the latch eight times the area, the
+preamplifier loads fourteen segments for a gain of 12 at ss_cold, and VREF1 15.2 pF of MIM inside the core
+against the latch's harder kickback. On the schematic the offset's 3 sigma came to -1.33 to +1.37 mV, and on the
+extracted core to -1.16 to +1.42 mV (20 samples at ss_cold, CI's draw), within the 1.5 mV bound, and VREF1 through
+1 kohm moved the lock by 0.18% at most (`source_impedance`, schematic). But the first typical lock of the macro
+with that core (`tuned`, tt, extracted) stopped at code 14 with the held ramp at -6.70 mV and -1.22 mV at the
+code above: the comparator did not trip with VC 1.2 mV below VREF1, although the same ramp had tripped it at
+code 15 with the first latch. The lock margins then fail. The cause has not been found yet (most likely the
+larger latch's kickback onto the floating VC, which `comparator_threshold` holds on the schematic only), so the
+comparator keeps its first latch and the offset row stays open.
+
 ## Planted bank fault
 
 `tests/faults/master_bit_short.patch` drops one of bit 3's sixteen master units, a slip that a hand edit of
