@@ -100,3 +100,12 @@ time on a loaded machine. The wake-up bench at ss_cold stays the longest, at abo
   and printed singular-matrix warnings at the bias's gated node `xbias.pdi`. Its ss_cold run through 1 kohm with
   `xtrtol=3` stopped at the same instant as the sparse one, so that stop was not the solver's. KLU is left out on
   the schematic. It may pay once the extracted core adds its wiring nodes.
+
+## Wake-up record too short with the extracted core
+
+The first sign-off run with the extracted core (commit ed607da) failed `wake` at tt and ss_cold with "the record
+ends before it settles". The slave banks take the locked code at the lock, and the filter rings after that step
+with a period of about 5 us. The record kept only 2 us after the last lock, and at tt VOUT was still 10 mV off its
+DC value (0.7037 V) at the end, against a band of 7 mV. The record now keeps 8 us after the last lock. On the
+schematic the same step had settled inside 2 us, so the shorter record had passed there.
+
