@@ -82,7 +82,7 @@ one code, to 242.9 kHz.
 Through the worst allowed sources (200 ohm with 20 pF, and 200 ohm with 10 nF) the corner at ss_cold is 250.07 kHz
 and 251.63 kHz at code 9, against 250.62 kHz through 100 ohm (`tuned_vcm`, schematic, commit d76725c). With the
 extracted core it is 235.68 kHz and 236.91 kHz at code 11, against 236.11 kHz through 100 ohm (`tuned_vcm` and
-`tuned`, sign-off run of commit 66e4a1b), which leaves little margin because the extracted core's ss_cold corner
+`tuned`, `.ci/run` of commit 20d1a46), which leaves little margin because the extracted core's ss_cold corner
 itself sits low (see Results). Without a
 capacitor, the corner at ss_cold falls by 0.58 kHz (0.23%) per 100 ohm of VCM source from 0 to 500 ohm, at an
 unchanged code. Through 1 kohm the reset no longer settles, and ss_cold locks two codes high at 231.6 kHz, outside
@@ -98,12 +98,11 @@ start a wake-up. Flops powered up with PD low start in arbitrary states and may 
 
 ## Results
 
-The figures below are from one sign-off run, `signoff run signoff/daybreak.toml` on a clone of commit 66e4a1b,
-which ended in SIGNOFF FAIL only because the wake-up record was too short and the rows it printed were not yet
-listed as pending (both mended in the next commits). The `wake` figures come from `.ci/run` on a fresh clone of
-commit 20d1a46. The Source column says which netlist made each figure: "extracted" means the whole macro with the
-extracted core inside and every other block as schematic, "schematic" a block bench that holds no drawn block.
-A blank cell is a corner at which that row is not judged. They are not a sign-off.
+The figures below are from `.ci/run` on a fresh clone of commit 20d1a46, whose `signoff run` ended in SIGNOFF
+OPEN for `signoff/daybreak.toml` and SIGNOFF PASS for `signoff/core.toml`, and which took 33 minutes on 8 cores.
+The Source column says which netlist made each figure: "extracted" means the whole macro with the extracted core
+inside and every other block as schematic, "schematic" a block bench that holds no drawn block. A blank cell is a
+corner at which that row is not judged. They are not a sign-off.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -113,7 +112,7 @@ A blank cell is a corner at which that row is not judged. They are not a sign-of
 | Held ramp against VREF1 at the code above | 1 mV at least | +3.62 mV | | | `tuned` | extracted |
 | Tuned corner, VCM through 200 ohm and 20 pF | 235 to 265 kHz | | 235.68 kHz | | `tuned_vcm` | extracted |
 | Tuned corner, VCM through 200 ohm and 10 nF | 235 to 265 kHz | | 236.91 kHz | | `tuned_vcm` | extracted |
-| Wake-up to locked and settled within 1% | 25 us | WAKE_TT | WAKE_SS | WAKE_FF | `wake` | extracted |
+| Wake-up to locked and settled within 1% | 25 us | 12.03 us | 10.14 us | 7.41 us | `wake` | extracted |
 | Code after a PD pulse and a tune cut short, against the first lock | 0 codes | 0 | 0 | 0 | `wake` | extracted |
 | Clock edges reaching the logic while PD is high | 0 edges | 0 | 0 | 0 | `wake` | extracted |
 | Power-down current, analog and logic leakage | 2 uA | | | 1.02 uA | `powerdown` | extracted |
@@ -140,7 +139,7 @@ The mismatch rows run 20 fixed-seed samples at ss_cold and judge 3 sigma about t
 | Master against slave, codes 9 to 31, worst | 0.45% | -0.26 to +0.32% | `core_mismatch` | extracted core |
 | Rn against int1's R1 lines | 0.6% | -0.51 to +0.49% | `resistor_mismatch` | schematic |
 
-The drawn core alone (`signoff run signoff/core.toml`, commit 20d1a46) has zero DRC errors in the kit's deck, an
+The drawn core alone (`signoff run signoff/core.toml` in the same run) has zero DRC errors in the kit's deck, an
 LVS match, and `core_tracking` (the master against int1's slave bank over codes 0, 9, 15, 16, 24 and 31, mean
 removed) of 0.157% at tt, 0.159% at ss_cold and 0.188% at ff_hot, against 0.5%. The extracted comparator's own offset is +0.155, +0.130 and +0.209 mV
 (`comparator_offset`), against 0.5 mV. The core covers 223,041 um2, and VC carries 0.87 pF of wiring.
