@@ -195,11 +195,13 @@ found.
 
 ## VC allowance
 
-The master gives up the wiring and devices on VC through `gen_banks.py --parasitic-units`, now 17.19 sub-units
-(30 fixed units and an 18.9 fF trim, against 41 units and a 5.5 fF trim with the schematic's 6.41). It was taken
-from the extraction of commit 7b356cf: 16.69 read +60.4 fF at tt and 17.19 reads +91.3 fF, the designed
-1.5 sub-units. On the schematic alone the master bank is therefore about 656 fF smaller than before, so a
-simulation of the schematic core locks about five codes off. Only the extracted core should be tuned with it.
+The master gives up the wiring and devices on VC through `gen_banks.py --parasitic-units`. It was first taken
+from the extraction of commit 7b356cf as 17.19 sub-units, at which `core_track` reads +91.3 fF at tt, the designed
+1.5 sub-units. That figure has the tuner and comparator off, and the typical lock then held the ramp 14.8 mV above
+VREF1, because the preamplifier's input pair and M1's drain load VC only while tuning. The allowance is now 24.8
+sub-units, taken from typical locks of the macro (tuning notes, "Lock with the extracted core"), and `core_track`
+reads +555 fF at tt there. On the schematic alone the master bank is therefore far smaller than before, so a
+simulation of the schematic core locks about nine codes high. Only the extracted core should be tuned with it.
 
 Magic writes the wiring as plain capacitors, so it does not follow the kit's cap corner, and neither do the MOS
 capacitances on VC. The slave carries about 1.14 pF more MIM than the master, which moves with the ±10% corner
