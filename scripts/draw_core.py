@@ -35,7 +35,7 @@ SPINE_PITCH = 10.0           # TopMetal2, 2 um wide
 TRACK_PITCH_TM1 = 14.0
 TRACK_CLEAR = 2.68           # first switched track above the plates, its VC strip 1.4 um clear of them
 # height of the VC strip under each bit's switched track, from the extraction (tracking at tt)
-SHIELD = {"0": 1.62, "1": 1.35, "2": 5.00, "3": 3.12, "4": 3.25}
+SHIELD = {"0": 2.17, "1": 1.94, "2": 5.75, "3": 3.31, "4": 3.50}
 
 # TRANSISTOR ROWS
 ROW_WIDTH = 170.0
@@ -367,15 +367,28 @@ def draw_array(canvas, devices, x0, y0):
         down.setdefault("VSS", []).append((x, island_y + 0.5))
         points = draw_mos(canvas, dev, 1, x - 0.8, island_y + 3.0)
         dx, dy = points["D"]
-        canvas.stack(dx, dy, 3, 5)
-        canvas.box("m5", dx - 0.4, dy - 0.4, dx + 0.4, dy + 0.4)
-        canvas.square("tv1", dx, dy, 0.42)
-        canvas.box("tm1", min(dx, x) - 1.0, dy - 1.0, max(dx, x) + 1.0, dy + 1.0)
+        down.setdefault(dev.nets[1], []).append(points["G"])
+        down.setdefault(dev.nets[2], []).append(points["S"])
+
+        # the switch that ties the off plate to VC, to the right, its source on VC's shield below the gap
+        follower = next(d for d in devices if d.name == "XMAST/XMV" + net[-1])
+        points = draw_mos(canvas, follower, 1, x + 2.5, island_y + 3.0)
+        fx, fy = points["D"]
+        sx, sy = points["S"]
+        canvas.stack(sx, sy, 3, 4)
+        canvas.box("m4", sx - 0.2, sy - 0.2, sx + 0.2, dy - 1.6)
+        canvas.box("m4", x + 1.3, dy - 1.8, sx + 0.2, dy - 1.4)
+        canvas.square("v4", x + 1.5, dy - 1.6, 0.19)
+        down.setdefault(follower.nets[1], []).append(points["G"])
+
+        for px, py in ((dx, dy), (fx, fy)):
+            canvas.stack(px, py, 3, 5)
+            canvas.box("m5", px - 0.4, py - 0.4, px + 0.4, py + 0.4)
+            canvas.square("tv1", px, py, 0.42)
+        canvas.box("tm1", min(dx, x) - 1.0, dy - 1.0, max(fx, x) + 1.0, dy + 1.0)
         canvas.square("tv2", x, dy, 0.9)
         spine_y[net].append(dy)
         island[net] = dy
-        down.setdefault(dev.nets[1], []).append(points["G"])
-        down.setdefault(dev.nets[2], []).append(points["S"])
     for net, ys in spine_y.items():
         x = spine_x[net]
         canvas.box("tm2", x - 1.0, min(ys) - 1.0, x + 1.0, max(ys) + 1.0)
@@ -430,6 +443,8 @@ LATCH_NMOS = [("XMNL3", "XMNL4"), ("XMNR1", "XMNR2"), ("XMNR3", "XMNR4"), ("XMNS
               ("XMNQ3", "XMNQ1"), ("XMNQ4", "XMNQ2"), ("XMNQ5", None)]
 PAIRS = [("XCMP/XPB", "XCMP/XMB"), ("XCMP/DP", "XCMP/DM"), ("XCMP/OP", "XCMP/OM"), ("XCMP/XP", "XCMP/XM")] + \
     [(f"XCMP/RP{k}", f"XCMP/RM{k}") for k in range(1, 8)] + [("XTUNE/XOPR/N1", "XTUNE/XOPR/N2")]
+# the ramp current's nodes and the references, kept from the clock and window lines
+QUIET = {"XTUNE/GATE", "XTUNE/SRC", "XTUNE/DRAIN", "VREF1", "VREF2"}
 LINKED = {"XCMP/OP", "XCMP/OM"}     # joined between the comparator's channels on Metal5, never on the spines
 
 
@@ -445,7 +460,7 @@ def row_items(devices):
     mos, resistors = [], []
     by_name = {d.name: d for d in devices}
     for dev in devices:
-        if dev.name.startswith("XMAST/XMS") or dev.name in partners or in_latch(dev):
+        if dev.name.startswith(("XMAST/XMS", "XMAST/XMV")) or dev.name in partners or in_latch(dev):
             continue
         if dev.model in ("sg13_lv_nmos", "sg13_lv_pmos"):
             fingers = int(dev.params.get("ng", "1"))
@@ -553,7 +568,9 @@ def pack(groups, width):
 def draw_rows(canvas, devices, x0, y_top):
     """Rows from y_top downwards; each row's channel lies above it. Returns channel terminals."""
     mos, resistors = row_items(devices)
-    on_ramp = [g for g in mos if any("VC" in dev.nets[:3] for dev, _ in g)]
+    # M1 and its steering join them, so the drain node stays short and meets no spine
+    steering = {"VC", "XTUNE/DRAIN", "XTUNE/DUMP"}
+    on_ramp = [g for g in mos if any(steering & set(dev.nets[:3]) for dev, _ in g)]
     rest = [g for g in mos if g not in on_ramp]
     polarity = lambda g: "n" if g[0][0].model.endswith("nmos") else "p"
 
@@ -673,7 +690,13 @@ def route(canvas, channels, array, bus_top, spine_x0, ports):
             count[net] = count.get(net, 0) + 1
     bus_nets = bus_order(array)
     global_nets = sorted(({n for n, c in count.items() if c > 1} | set(bus_nets) | set(ports)) - {"VC"} - LINKED)
-    spine_x = {net: spine_x0 + i * TRACK for i, net in enumerate(global_nets)}
+    # quiet nets stand three tracks clear of their neighbours on the spines
+    spine_x, x = {}, spine_x0
+    for net in global_nets:
+        gap = 3 * TRACK if net in QUIET else 0.0
+        x += gap
+        spine_x[net] = x
+        x += TRACK + gap
     reach = {net: [] for net in global_nets}
 
     # BUS UNDER THE ARRAY
@@ -716,9 +739,9 @@ def route(canvas, channels, array, bus_top, spine_x0, ports):
             extra = {"XCMP/OP": [axis - reach_out], "XCMP/OM": [axis + reach_out]} if comparator else {}
             tracks, jogs, crossing, shields = symmetric_tracks(terminals, extra, centre)
         else:
-            extra, jogs, crossing, shields = {}, [], {}, []
+            extra, jogs, crossing = {}, [], {}
             nets = sorted({t[0] for t in terminals} - {"VC"}, key=lambda n: min(t[1] for t in terminals if t[0] == n))
-            tracks = [(net, i, None, None) for i, net in enumerate(nets)]
+            tracks, shields = quiet_first(nets, lambda n: min(t[1] for t in terminals if t[0] == n))
         height = lambda level: channel["base"] + 0.5 + level * TRACK
         track = {net: height(level) for net, level, _, _ in tracks}
         for net, (left, right) in crossing.items():
@@ -790,12 +813,13 @@ def symmetric_tracks(terminals, extra, axis):
     pairs = [(p, m) for p, m in PAIRS if p in span and m in span]
     paired = {n for pair in pairs for n in pair}
     others = sorted((n for n in span if n not in paired), key=lambda n: span[n][0])
-    tracks = [(net, i, *span[net]) for i, net in enumerate(others)]
+    placed, quiet_shields = quiet_first(others, lambda n: span[n][0])
+    tracks = [(net, level, *span[net]) for net, level, _, _ in placed]
     jogs, crossing = [], {}
     if not pairs:
-        return tracks, jogs, crossing, []
+        return tracks, jogs, crossing, quiet_shields
     start = min(span[n][0] for n in paired) - 1.0
-    level = len(others)
+    level = len(others) + len(quiet_shields)
     shields = [level]
     inner, outer = 0.5, 1.1
     for p, m in pairs:
@@ -813,7 +837,18 @@ def symmetric_tracks(terminals, extra, axis):
             shields += [level + 2, level + 4, level + 6]
             level += 8
         shields.append(level)
-    return tracks, jogs, crossing, [(shield, start) for shield in shields]
+    return tracks, jogs, crossing, quiet_shields + [(shield, start) for shield in shields]
+
+
+def quiet_first(nets, left):
+    """Tracks as (net, level, None, None) with the quiet nets lowest and a VSS shield over them."""
+    quiet = [n for n in nets if n in QUIET]
+    loud = [n for n in nets if n not in QUIET]
+    if not quiet or not loud:
+        return [(net, i, None, None) for i, net in enumerate(quiet + loud)], []
+    tracks = [(net, i, None, None) for i, net in enumerate(quiet)]
+    tracks += [(net, len(quiet) + 1 + i, None, None) for i, net in enumerate(loud)]
+    return tracks, [(len(quiet), min(left(n) for n in quiet) - 1.0)]
 
 
 def bus_order(array):

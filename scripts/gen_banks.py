@@ -103,6 +103,10 @@ def master_bank(parasitic_units):
         width = max(0.3, 0.125 * scale)
         lines.append(mos(f"XMS{bit}", f"M{bit}", f"BP{bit}", "VSS", "VSS", "nmos", round(width, 3), 0.13, 1,
                          "grounded plate, small so an off plate adds little junction"))
+        # An off plate follows VC through this switch. Left floating, it ramped below ground and the
+        # grounding switch leaked at ff_hot.
+        lines.append(mos(f"XMV{bit}", f"M{bit}", f"BN{bit}", "VC", "VSS", "nmos", round(width, 3), 0.13, 1,
+                         "as the grounding switch, so the drains line up"))
         # VC on the bottom plate, so the switched plate's parasitics stay off VC while the bit is off
         for i in range(LSB_UNITS * scale):
             lines.append(unit(f"XC{bit}U{i}", f"M{bit}", "VC"))
@@ -113,14 +117,11 @@ def master_bank(parasitic_units):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--parasitic-units", type=float, default=24.8,
-                        help="VC parasitic outside the bank, in sub-units, taken from typical locks of the macro "
-                             "with the extracted core. With 17.19, which put core_track's slave minus master at "
-                             "the designed 1.5 units with the tuner and comparator off, the held ramp sat 14.8 mV "
-                             "above VREF1 at the locked code, because the preamplifier's input pair and M1's drain "
-                             "load VC only while tuning. With 24.8 and the stronger window drivers the typical "
-                             "lock holds -1.3 mV at code 15 and +3.6 mV at the code above. The schematic alone "
-                             "wanted 6.41")
+    parser.add_argument("--parasitic-units", type=float, default=18.56,
+                        help="VC parasitic outside the bank, in sub-units, taken from held ramps of the extracted "
+                             "core at typical. It sets the typical crossing 0.3 codes above code 14, where the "
+                             "slow and fast corners' crossings, 4.7 codes below and 6.35 above, keep clear of a "
+                             "code edge. The schematic alone wanted 6.41")
     parser.add_argument("--out", default=str(Path(__file__).resolve().parent.parent / "cells"))
     args = parser.parse_args()
     out = Path(args.out)
