@@ -38,6 +38,8 @@ Vs3 scode3 0 0
 Vs4 scode4 0 0
 
 * SLAVE: COMMON PLATE DRIVEN, VIRTUAL GROUND HELD AT VCM
+* Each bank is driven with the other's plates held, as in use. Driving VC and O1 at once dropped the
+* couplings between the master's switched plates and O1 out of the master's figure.
 Vo1 o1 0 dc 0.6 ac 1
 Vvg vg1 0 0.6
 
@@ -93,9 +95,14 @@ while k < 6
     alter vs$&b dc = $&volts
     let b = b + 1
   end
+  alter @vo1[acmag] = 0
+  alter @vvc[acmag] = 1
   ac lin 1 100k 100k
   let zvc = -1 / i(vvc)
   let cm[k] = -1 / (2 * pi * 100k * imag(zvc))
+  alter @vo1[acmag] = 1
+  alter @vvc[acmag] = 0
+  ac lin 1 100k 100k
   let cs[k] = imag(i(vvg)) / (2 * pi * 100k)
   let k = k + 1
 end

@@ -444,7 +444,8 @@ LATCH_NMOS = [("XMNL3", "XMNL4"), ("XMNR1", "XMNR2"), ("XMNR3", "XMNR4"), ("XMNS
 PAIRS = [("XCMP/XPB", "XCMP/XMB"), ("XCMP/DP", "XCMP/DM"), ("XCMP/OP", "XCMP/OM"), ("XCMP/XP", "XCMP/XM")] + \
     [(f"XCMP/RP{k}", f"XCMP/RM{k}") for k in range(1, 8)] + [("XTUNE/XOPR/N1", "XTUNE/XOPR/N2")]
 # the ramp current's nodes and the references, kept from the clock and window lines
-QUIET = {"XTUNE/GATE", "XTUNE/SRC", "XTUNE/DRAIN", "VREF1", "VREF2"}
+QUIET = {"XTUNE/GATE", "XTUNE/SRC", "XTUNE/DRAIN", "VREF1", "VREF2", "PBIAS", "NBIAS", "XTUNE/XOPR/N1",
+         "XTUNE/XOPR/N2", "XTUNE/XOPR/NZ", "XTUNE/XOPR/TAIL"}
 LINKED = {"XCMP/OP", "XCMP/OM"}     # joined between the comparator's channels on Metal5, never on the spines
 
 
@@ -690,13 +691,14 @@ def route(canvas, channels, array, bus_top, spine_x0, ports):
             count[net] = count.get(net, 0) + 1
     bus_nets = bus_order(array)
     global_nets = sorted(({n for n, c in count.items() if c > 1} | set(bus_nets) | set(ports)) - {"VC"} - LINKED)
-    # quiet nets stand three tracks clear of their neighbours on the spines
+    # the quiet nets' spines stand together at the right, three tracks clear of the rest
+    ordered = [n for n in global_nets if n not in QUIET] + [n for n in global_nets if n in QUIET]
     spine_x, x = {}, spine_x0
-    for net in global_nets:
-        gap = 3 * TRACK if net in QUIET else 0.0
-        x += gap
+    for net in ordered:
+        if net in QUIET and not any(n in QUIET for n in spine_x):
+            x += 3 * TRACK
         spine_x[net] = x
-        x += TRACK + gap
+        x += TRACK
     reach = {net: [] for net in global_nets}
 
     # BUS UNDER THE ARRAY
