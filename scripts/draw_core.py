@@ -30,12 +30,12 @@ UNIT = 6.32                  # 60.9 fF sub-unit
 PITCH_X = 10.0               # 3.7 um between top plates
 PITCH_Y = 18.4
 CENTRE_WIDTH = 48.0          # TopMetal2 spines, 8 um apart, and the master switches between the halves
-ISLAND_HEIGHT = 14.0
+ISLAND_HEIGHT = 27.0
 SPINE_PITCH = 10.0           # TopMetal2, 2 um wide
 TRACK_PITCH_TM1 = 14.0
 TRACK_CLEAR = 2.68           # first switched track above the plates, its VC strip 1.4 um clear of them
 # height of the VC strip under each bit's switched track, from the extraction (tracking at tt)
-SHIELD = {"0": 2.17, "1": 1.94, "2": 5.75, "3": 3.31, "4": 3.50}
+SHIELD = {"0": 3.84, "1": 2.14, "2": 5.75, "3": 4.03, "4": 4.38}
 
 # TRANSISTOR ROWS
 ROW_WIDTH = 170.0
@@ -370,22 +370,31 @@ def draw_array(canvas, devices, x0, y0):
         down.setdefault(dev.nets[1], []).append(points["G"])
         down.setdefault(dev.nets[2], []).append(points["S"])
 
-        # the switch that ties the off plate to VC, to the right, its source on VC's shield below the gap
-        follower = next(d for d in devices if d.name == "XMAST/XMV" + net[-1])
-        points = draw_mos(canvas, follower, 1, x + 2.5, island_y + 3.0)
-        fx, fy = points["D"]
-        sx, sy = points["S"]
-        canvas.stack(sx, sy, 3, 4)
-        canvas.box("m4", sx - 0.2, sy - 0.2, sx + 0.2, dy - 1.6)
-        canvas.box("m4", x + 1.3, dy - 1.8, sx + 0.2, dy - 1.4)
+        # the gate that ties the off plate to VC, to the right, its sources on VC's shield below the gap
+        ties = []
+        for name, left in (("N", x + 2.5), ("P", x + 5.5)):
+            tie = next(d for d in devices if d.name == f"XMAST/XMV{net[-1]}{name}")
+            points = draw_mos(canvas, tie, 1, left, island_y + 3.0)
+            sx, sy = points["S"]
+            canvas.stack(sx, sy, 3, 4)
+            canvas.box("m4", sx - 0.2, dy - 1.8, sx + 0.2, sy + 0.2)
+            down.setdefault(tie.nets[1], []).append(points["G"])
+            ties.append(points["D"])
+            if name == "P":
+                top = island_y + 3.0 + tie.um("w")
+                canvas.pcell("ntap1", {"w": "1u", "l": "1u"}, x + 7.0, top - 1.0)
+                canvas.stack(x + 7.5, top - 0.5, 1, 3)
+                down.setdefault("VDD", []).append((x + 7.5, top - 0.5))
+                canvas.box("nwell", left - 1.2, island_y + 1.7, x + 8.3, top + 1.5)
+        canvas.box("m4", x + 1.3, dy - 1.8, ties[-1][0] - 0.37, dy - 1.4)
         canvas.square("v4", x + 1.5, dy - 1.6, 0.19)
-        down.setdefault(follower.nets[1], []).append(points["G"])
 
-        for px, py in ((dx, dy), (fx, fy)):
+        for px, py in [(dx, dy)] + ties:
             canvas.stack(px, py, 3, 5)
             canvas.box("m5", px - 0.4, py - 0.4, px + 0.4, py + 0.4)
             canvas.square("tv1", px, py, 0.42)
-        canvas.box("tm1", min(dx, x) - 1.0, dy - 1.0, max(fx, x) + 1.0, dy + 1.0)
+        canvas.box("tm1", min(dx, x) - 1.0, dy - 1.0, ties[-1][0] + 1.0, dy + 1.0)
+        canvas.box("tm1", ties[0][0] - 1.0, dy - 1.0, ties[-1][0] + 1.0, max(py for _, py in ties) + 1.0)
         canvas.square("tv2", x, dy, 0.9)
         spine_y[net].append(dy)
         island[net] = dy

@@ -103,10 +103,14 @@ def master_bank(parasitic_units):
         width = max(0.3, 0.125 * scale)
         lines.append(mos(f"XMS{bit}", f"M{bit}", f"BP{bit}", "VSS", "VSS", "nmos", round(width, 3), 0.13, 1,
                          "grounded plate, small so an off plate adds little junction"))
-        # An off plate follows VC through this switch. Left floating, it ramped below ground and the
-        # grounding switch leaked at ff_hot.
-        lines.append(mos(f"XMV{bit}", f"M{bit}", f"BN{bit}", "VC", "VSS", "nmos", round(width, 3), 0.13, 1,
-                         "as the grounding switch, so the drains line up"))
+        # An off plate follows VC through this gate. Left floating, it ramped below ground and the
+        # grounding switch leaked at ff_hot. With the NMOS alone, a plate just switched off still lagged VC
+        # by 120 mV when the next ramp began at ss_cold, where VC at 0.6 V leaves it barely on.
+        tie = max(1.2, 0.5 * scale)
+        lines.append(mos(f"XMV{bit}N", f"M{bit}", f"BN{bit}", "VC", "VSS", "nmos", tie, 0.13, 1,
+                         "settles the plate within the reset and the gap at ss_cold"))
+        lines.append(mos(f"XMV{bit}P", f"M{bit}", f"BP{bit}", "VC", "VDD", "pmos", 2 * tie, 0.13, 1,
+                         "carries the tie near VCM, where the NMOS is weakest"))
         # VC on the bottom plate, so the switched plate's parasitics stay off VC while the bit is off
         for i in range(LSB_UNITS * scale):
             lines.append(unit(f"XC{bit}U{i}", f"M{bit}", "VC"))
@@ -117,11 +121,12 @@ def master_bank(parasitic_units):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--parasitic-units", type=float, default=18.56,
+    parser.add_argument("--parasitic-units", type=float, default=17.26,
                         help="VC parasitic outside the bank, in sub-units, taken from held ramps of the extracted "
-                             "core at typical. It sets the typical crossing 0.3 codes above code 14, where the "
-                             "slow and fast corners' crossings, 4.7 codes below and 6.35 above, keep clear of a "
-                             "code edge. The schematic alone wanted 6.41")
+                             "core. It puts the typical crossing 0.6 codes above code 12, so that the held ramp "
+                             "clears VREF1 by about 2 mV on both sides there, and the slow and fast corners' "
+                             "crossings, 4.4 codes below and 6.25 above, keep clear of a code edge. The "
+                             "schematic alone wanted 6.41")
     parser.add_argument("--out", default=str(Path(__file__).resolve().parent.parent / "cells"))
     args = parser.parse_args()
     out = Path(args.out)

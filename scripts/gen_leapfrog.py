@@ -6,12 +6,12 @@ from pathlib import Path
 
 # Segment of the tuner's Rn, 0.5 um wide: 8.33 k at typical (260 ohm/sq plus both heads)
 TUNER_SEGMENT_LENGTH_UM = 16.14
-# The filter's segments are 7.1 % longer than the tuner's. The ladder's op-amps, banks' switches and wire
+# The filter's segments are 11.3 % longer than the tuner's. The ladder's op-amps, banks' switches and wire
 # loads put the corner 3.8 % high at typical with equal segments (tuned runs of the first cut), and the
-# extracted core tracks the slow and fast corners by only 4.7 and 6.35 codes against the filter's 6.5 and
-# 8.5, so typical is set near 248 kHz to leave both ends inside the band. Same width, same orientation, so
-# the ratio tracks over process and temperature.
-PREDISTORTION = 1.071
+# extracted core tracks the slow and fast corners by only 4.4 and 6.25 codes against the filter's 6.5 and
+# 8.5. The locks then fall on codes 8, 12 and 18, and this length centres their corners in the band. Same
+# width, same orientation, so the ratio tracks over process and temperature.
+PREDISTORTION = 1.113
 SEGMENT_LENGTH_UM = round(TUNER_SEGMENT_LENGTH_UM * PREDISTORTION, 2)
 HALF_SEGMENT_LENGTH_UM = 7.81
 
@@ -21,7 +21,7 @@ LINES = {
     "r1": (12, SEGMENT_LENGTH_UM, 0.5),
     "r2": (29, SEGMENT_LENGTH_UM, 0.5),
     "rinv": (12, HALF_SEGMENT_LENGTH_UM, 0.5),      # 50 k, inverters; only their ratio matters
-    "rin": (8, 4.32, 2.0),                          # 4.8 k, wide, scaled with R1 to hold the 20 dB gain;
+    "rin": (8, 4.51, 2.0),                          # 5.0 k, wide, scaled with R1 to hold the 20 dB gain;
                                                     # the bench's 500 ohm source completes Rin
 }
 
