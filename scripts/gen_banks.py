@@ -121,7 +121,7 @@ def master_bank(parasitic_units):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--parasitic-units", type=float, default=17.26,
+    parser.add_argument("--parasitic-units", type=float, default=17.52,
                         help="VC parasitic outside the bank, in sub-units, taken from held ramps of the extracted "
                              "core. It puts the typical crossing 0.6 codes above code 12, so that the held ramp "
                              "clears VREF1 by about 2 mV on both sides there, and the slow and fast corners' "

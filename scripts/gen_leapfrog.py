@@ -11,7 +11,7 @@ TUNER_SEGMENT_LENGTH_UM = 16.14
 # extracted core tracks the slow and fast corners by only 4.4 and 6.25 codes against the filter's 6.5 and
 # 8.5. The locks then fall on codes 8, 12 and 18, and this length centres their corners in the band. Same
 # width, same orientation, so the ratio tracks over process and temperature.
-PREDISTORTION = 1.113
+PREDISTORTION = 1.114
 SEGMENT_LENGTH_UM = round(TUNER_SEGMENT_LENGTH_UM * PREDISTORTION, 2)
 HALF_SEGMENT_LENGTH_UM = 7.81
 

@@ -42,7 +42,10 @@ Plates are connected as the netlists say (top plate first):
 - Master bit units have VC on the Metal5 bottom plate and the switched plate on top. Each switched plate rises
   on TopMetal1 to its bit's track above the row, and each track meets its bit's TopMetal2 spine in the centre
   column. The five master switches sit in the middle channel at the array's centre, each under its spine, with
-  a substrate tie beside it. Their gates and sources drop on Metal3 down the centre column.
+  a substrate tie beside it, and to the right of each the transmission gate that ties the plate to VC while
+  the bit is off, its PMOS in an n-well of its own with a tie at the top. The three drains meet on TopMetal1
+  under the spine, and the gate's sources drop on Metal4 to the VC strip under the spine. Gates, sources and
+  ties drop on Metal3 down the centre column.
 - Under every switched track lies a Metal5 strip on VC, joined to the units' bottom plates and to VC at the left
   side, and a 4 um Metal5 strip on VC runs under each spine. These strips are what connect the master bit units'
   bottom plates to VC.
@@ -63,20 +66,24 @@ couples to VC while its bit is on, and adds what it couples to anything else whi
 weight gains the first and loses the second. A slave bit gains its plate's coupling to O1. Each bit's strip is
 as tall as makes its master weight equal its slave weight in the extracted netlist, measured one bit at a time
 at tt. The strips must be sized again after any change to the array. The first switched track lies 2.68 um above
-the plates, so its strip stands at least 1.4 um clear of the slave plates beside it (0.58 um for bit 2's 5.0 um
-strip in rows 6 and 7).
+the plates, so its strip stands at least 1.4 um clear of the slave plates beside it (0.2 um for bit 2's 5.75 um
+strip in rows 6 and 7, which can grow no further, so bit 2's master weight stays 4.2 fF light).
 
 ## Transistor rows
 
 The devices on VC (reset pair and its dummies, the steering switch on VC, the comparator's input pair) share the
-row next to the array, so VC has one short track and drops straight to the bus at the left. The comparator's
+row next to the array, so VC has one short track and drops straight to the bus at the left. M1, the dump switch
+and the dump diode join them, so M1's drain stays inside that row's channel and meets no spine. The comparator's
 latch and its preamplifier loads take the next two rows (see below). The other MOS devices follow in netlist
 order in PMOS rows, then NMOS rows, and the resistors (Rn's 64 segments among them) and `opamp_ref`'s 52 um
 compensation MIM take the last row. Every finger of a multi-finger device is its own ng=1 PCell with w/ng,
 which LVS merges back. The input pairs of the preamplifier (16 fingers) and of `opamp_ref` (32 fingers) each
 take one row in ABBA order, with a tie before the pair and after each quartet. Each MOS row has a substrate or
 well tie at least every 12 um. Each row has a channel above it with a Metal4 track per net, Metal3 drops from
-the terminals, and nets that leave a channel meet on Metal3 spines to the right of everything. Every port of
+the terminals, and nets that leave a channel meet on Metal3 spines to the right of everything. The quiet nets
+(M1's gate, source and drain, the internal nodes of `opamp_ref`, VREF1, VREF2, PBIAS and NBIAS) take the lowest
+tracks of a channel with a VSS track over them, and their spines stand together at the right, three tracks clear
+of the others, so no clock, window, reset or code line runs beside them. Every port of
 `core` is labelled on Metal3 in the top cell, VC on its drop to the bus.
 
 ## Comparator

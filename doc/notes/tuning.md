@@ -78,13 +78,43 @@ The drawing puts 210 to 340 fF on each. They are now four times wider, which mov
 
 ## Corner spread with the extracted core
 
-With the extracted core the tuned corner reads 236.1 kHz at ss_cold (code 11), 253.7 kHz at tt (code 15) and
-273.9 kHz at ff_hot (code 20), against codes 9, 15 and 23 and 250.6 to 256.8 kHz on the schematic (`tuned`,
-commit ed607da, extracted core). ff_hot is outside 235 to 265 kHz. Schematic locks with the same cells (allowance
-24.8, so every code sits higher) land at codes 19, 24 and 31 (saturated): -5 and at least +7 codes from tt,
-against -6 and +8 before, so the cells did not change the spread. The drawn core did. About 18 sub-units of the master's 24.8 are extracted wiring, which stays put while the MIM moves by 10% at
-the cap corners. That accounts for about one code at each end; the rest of the three codes at ff_hot is not
-explained yet. The off master plates, which follow VC below ground and leak through their switches at hot, are one
-candidate. Shifting the filter's pre-distortion cannot help, because the spread (236 to 274 kHz) is wider than
-the band. The corner stays in the pending list until VC's wiring is cut by about a factor of four or the spread is
-otherwise understood.
+With the extracted core as first drawn, the tuned corner read 236.1 kHz at ss_cold (code 11), 253.7 kHz at tt
+(code 15) and 273.9 kHz at ff_hot (code 20), against codes 9, 15 and 23 and 250.6 to 256.8 kHz on the schematic
+(`tuned`, commit ed607da, extracted core). ff_hot was outside 235 to 265 kHz. The tuner moved only -4 and +5
+codes between the corners, where the filter wanted about -6.5 and +8.5.
+
+We took it apart with a short deck of our own (one reset, one ramp at a fixed code, the hold and one strobe, on
+the extracted core alone), which gives the held ramp against VREF1 in 30 s. Four faults of the drawn core
+showed, none of them on the schematic:
+
+- M1's drain ran to the steering switches on a long spine beside the window line INTP, with 149 fF of wire and
+  32 fF of coupling to INTP. At the window's start the drain node, parked on the dump node at 0.37 V (ss_cold)
+  to 0.70 V (ff_hot), shared its charge with VC, and INTP's edge added about 7 mV. The ramp lost 7.2 mV at
+  ss_cold, 8.1 mV at tt and 13.5 mV at ff_hot, and those 24.8 sub-units of allowance were mostly this, not
+  capacitance. M1, the steering switches and the dump diode now sit in the row next to the array with the
+  devices on VC, so the drain node carries 11 fF, and the window start moves VC by -0.8 to +0.6 mV.
+- The master's off plates floated and followed the ramp below ground, where their grounding switches leaked at
+  ff_hot: the held ramp rose 1.6 mV in the 38 ns before the strobe at code 20. An off plate is now tied to VC.
+- An NMOS tie alone left a plate that had just been switched off 120 mV short of VC at the next ramp's start
+  at ss_cold, since at 0.6 V it barely conducts there. The next held ramp came out 1.5 to 1.9 mV low whenever a
+  bit turned off. A transmission gate, its PMOS twice the NMOS's width, brought the lag to 1.5 mV and the error
+  to 0.1 to 0.5 mV.
+- MCODE0's wire coupled 19 fF into the first-stage output of `opamp_ref` and 38 fF into PBIAS. Every code step
+  toggles bit 0, so the ramp current was knocked alternately up and down, and the ramp's step per code
+  alternated between 2.5 and 6.5 mV at tt. The drawing now keeps the ramp current's nodes, the references and
+  the bias lines ("quiet" nets) on the lowest tracks of each channel under a VSS shield, and their spines
+  together at the right, three tracks clear of the rest. The steps came out even, 2.4 to 4.9 mV.
+
+Tying the off plates to VC changed each bit's weight by the square of its plate's parasitic over the bit's
+capacitance, so the VC strips under the switched tracks were sized again (core_tracking 0.20 to 0.38%). Bit 2's
+strip cannot grow further beside the slave plates, and its master weight stays 4.2 fF light.
+
+The extracted core still tracks the corners by fewer codes than the filter needs: its crossings lie 4.4 codes
+below typical at ss_cold and 6.25 above at ff_hot. The extracted wiring on VC, about 0.9 pF, does not follow
+the MIM's corner. Scaling it by the cap corner's factor in a copy of the netlist moved the crossings by -0.6 and
++0.9 codes (the plain capacitors of the extraction are the design review's D3, which signoff does not let us
+write as the kit's `cparasitic`). The rest comes with the transistors, and the schematic core (crossings -5.7
+and +7.7) shares it. We therefore set the allowance (17.26 sub-units) and the filter's pre-distortion (segments
+11.3% longer than the tuner's) together, so that the three locks fall on codes 8, 12 and 18 with the corners
+inside the band, and a lock one code either way at ss_cold or ff_hot stays inside too.
+
