@@ -122,10 +122,11 @@ def master_bank(parasitic_units):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--parasitic-units", type=float, default=17.52,
-                        help="VC parasitic outside the bank, in sub-units, taken from held ramps of the extracted "
-                             "core. It puts the typical crossing 0.6 codes above code 12, so that the held ramp "
-                             "clears VREF1 by about 2 mV on both sides there, and the slow and fast corners' "
-                             "crossings, 4.4 codes below and 6.25 above, keep clear of a code edge. The "
+                        help="VC parasitic outside the bank, in sub-units, taken from typical locks of the "
+                             "extracted core. The slow and fast corners' crossings lie 4.4 codes below the "
+                             "typical one and 6.3 above, so their fractions of a code differ from it by 0.43 and "
+                             "0.31. This value puts the code edge between the slow and fast crossings and "
+                             "leaves the typical held ramp about 2 mV clear of VREF1 on both sides. The "
                              "schematic alone wanted 6.41")
     parser.add_argument("--out", default=str(Path(__file__).resolve().parent.parent / "cells"))
     args = parser.parse_args()

@@ -6,7 +6,7 @@ from pathlib import Path
 
 # Segment of the tuner's Rn, 0.5 um wide: 8.33 k at typical (260 ohm/sq plus both heads)
 TUNER_SEGMENT_LENGTH_UM = 16.14
-# The filter's segments are 11.3 % longer than the tuner's. The ladder's op-amps, banks' switches and wire
+# The filter's segments are 11.4 % longer than the tuner's. The ladder's op-amps, banks' switches and wire
 # loads put the corner 3.8 % high at typical with equal segments (tuned runs of the first cut), and the
 # extracted core tracks the slow and fast corners by only 4.4 and 6.25 codes against the filter's 6.5 and
 # 8.5. The locks then fall on codes 8, 12 and 18, and this length centres their corners in the band. Same
