@@ -94,7 +94,8 @@ showed, none of them on the schematic:
   capacitance. M1, the steering switches and the dump diode now sit in the row next to the array with the
   devices on VC, so the drain node carries 11 fF, and the window start moves VC by -0.8 to +0.6 mV.
 - The master's off plates floated and followed the ramp below ground, where their grounding switches leaked at
-  ff_hot: the held ramp rose 1.6 mV in the 38 ns before the strobe at code 20. An off plate is now tied to VC.
+  ff_hot: between the window's end and the strobe the held ramp rose 0.76 mV at code 20 and 7.2 mV at code 9.
+  An off plate is now tied to VC, and the same hold moves 0.001 mV at code 19 and 0.085 mV at code 9.
 - An NMOS tie alone left a plate that had just been switched off 120 mV short of VC at the next ramp's start
   at ss_cold, since at 0.6 V it barely conducts there. The next held ramp came out 1.5 to 1.9 mV low whenever a
   bit turned off. A transmission gate, its PMOS twice the NMOS's width, brought the lag to 1.5 mV and the error
@@ -114,7 +115,19 @@ below typical at ss_cold and 6.25 above at ff_hot. The extracted wiring on VC, a
 the MIM's corner. Scaling it by the cap corner's factor in a copy of the netlist moved the crossings by -0.6 and
 +0.9 codes (the plain capacitors of the extraction are the design review's D3, which signoff does not let us
 write as the kit's `cparasitic`). The rest comes with the transistors, and the schematic core (crossings -5.7
-and +7.7) shares it. We therefore set the allowance (17.26 sub-units) and the filter's pre-distortion (segments
-11.3% longer than the tuner's) together, so that the three locks fall on codes 8, 12 and 18 with the corners
-inside the band, and a lock one code either way at ss_cold or ff_hot stays inside too.
+and +7.7) shares it. We therefore set the allowance and the filter's pre-distortion together. The crossings at
+ss_cold and ff_hot sit 0.43 and 0.31 of a code away from the typical one's fraction, so the allowance (17.52
+sub-units) puts the code edge between them while the typical held ramp stays about 2 mV clear of VREF1 on both
+sides. The filter's segments, 11.4% longer than the tuner's, then centre the corners: a lock one code either
+way at ss_cold or ff_hot stays inside the band too.
+
+| Corner | Code | Held ramp at the code, and at the code above | Tuned corner |
+|---|---|---|---|
+| tt | 12 | -2.30 mV, +2.64 mV | 252.12 kHz |
+| ss_cold | 8 | -0.84 mV, +4.66 mV | 236.80 kHz |
+| ff_hot | 19 | +1.01 mV, +5.58 mV | 257.14 kHz |
+
+These are `tuned` runs of commit 8e54a73 (extracted core). At ff_hot the comparator
+tripped with the held ramp 1.0 mV above VREF1, where it had not tripped at +1.57 mV with the allowance at 17.26
+(code 18, 263.61 kHz), so in the lock its threshold sits about 1 mV above its static offset there.
 
