@@ -436,21 +436,50 @@ def draw_mos(canvas, dev, fingers, x, y, flip=False):
 
 
 # COMPARATOR
-# The latch and the preamplifier's loads are mirrored about the input pair's centre, P half to the left.
-LATCH_PMOS = [("XMPL0", "XMPL0"), ("XMPL1", "XMPL2"), ("XMPL1", "XMPL2"), ("XMPL3", "XMPL4"), ("XMPS1", "XMPS2"),
-              ("XMPQ3", "XMPQ1"), ("XMPQ4", "XMPQ2"), ("XMPQ5", None)]
+# The latch and the preamplifier's loads are mirrored about the input pair's centre, P half to the left. A
+# slot holds one finger on each side, so a device of ng fingers paired with another takes ng slots, and one
+# whose fingers share both sides takes ng/2. The clock buffers and the output inverter lie beyond the
+# latch's NMOS, under a well of their own, so CLKN and QB stay inside the latch's channel and the latch
+# nodes' tracks stay short.
+LATCH_PMOS = ["XMPL0", ("XMPL1", "XMPL2"), ("XMPL3", "XMPL4"), ("XMPS1", "XMPS2"), ("XMPQ3", "XMPQ1"),
+              ("XMPQ4", "XMPQ2"), ("XMPQ5", None)]
 LATCH_NMOS = [("XMNL3", "XMNL4"), ("XMNR1", "XMNR2"), ("XMNR3", "XMNR4"), ("XMNS1", "XMNS2"),
               ("XMNQ3", "XMNQ1"), ("XMNQ4", "XMNQ2"), ("XMNQ5", None)]
+CLOCK_NMOS = ["XMNC4", ("XMNC3", "XMNC1"), ("XMNC2", "XMNI2"), ("XMNI1", "XMNO")]
+CLOCK_PMOS = ["XMPC4", ("XMPC3", "XMPC1"), ("XMPC2", "XMPI2"), ("XMPI1", "XMPO")]
+LOAD_SEGMENTS = 14
 PAIRS = [("XCMP/XPB", "XCMP/XMB"), ("XCMP/DP", "XCMP/DM"), ("XCMP/OP", "XCMP/OM"), ("XCMP/XP", "XCMP/XM")] + \
-    [(f"XCMP/RP{k}", f"XCMP/RM{k}") for k in range(1, 8)] + [("XTUNE/XOPR/N1", "XTUNE/XOPR/N2")]
+    [(f"XCMP/RP{k}", f"XCMP/RM{k}") for k in range(1, LOAD_SEGMENTS)] + [("XTUNE/XOPR/N1", "XTUNE/XOPR/N2")]
 # the ramp current's nodes and the references, kept from the clock and window lines
 QUIET = {"XTUNE/GATE", "XTUNE/SRC", "XTUNE/DRAIN", "VREF1", "VREF2"}
 LINKED = {"XCMP/OP", "XCMP/OM"}     # joined between the comparator's channels on Metal5, never on the spines
 
 
+def slots(entries, fingers):
+    """(left, right) per slot, from the entries above and each device's finger count."""
+    out = []
+    for entry in entries:
+        if isinstance(entry, str):
+            count = fingers(entry)
+            if count % 2:
+                raise SystemExit(f"{entry} has {count} fingers and cannot be split about the axis")
+            out += [(entry, entry)] * (count // 2)
+        else:
+            left, right = entry
+            count = fingers(left)
+            if right is not None and fingers(right) != count:
+                raise SystemExit(f"{left} and {right} differ in fingers")
+            out += [(left, right)] * count
+    return out
+
+
+def latch_names():
+    return {n for entry in LATCH_PMOS + LATCH_NMOS + CLOCK_NMOS + CLOCK_PMOS
+            for n in ((entry,) if isinstance(entry, str) else entry) if n}
+
+
 def in_latch(dev):
-    names = {f"XCMP/{n}" for pair in LATCH_PMOS + LATCH_NMOS for n in pair if n}
-    return dev.name in names
+    return dev.name in {f"XCMP/{n}" for n in latch_names()}
 
 
 def row_items(devices):
@@ -482,8 +511,7 @@ def draw_latch(canvas, devices, axis, y):
     """The latch row below y, mirrored about the axis; returns its terminals and its lowest point."""
     by_name = {d.name: d for d in devices}
     fingers = lambda name: int(by_name[name].params.get("ng", "1"))
-    height = max(by_name[f"XCMP/{n}"].um("w") / fingers(f"XCMP/{n}") for pair in LATCH_PMOS + LATCH_NMOS
-                 for n in pair if n)
+    height = max(by_name[f"XCMP/{n}"].um("w") / fingers(f"XCMP/{n}") for n in latch_names())
     base = y - height
     terminals = []
 
@@ -499,11 +527,14 @@ def draw_latch(canvas, devices, axis, y):
     canvas.stack(axis, base + 0.5, 1, 3)
     terminals.append(("VDD", axis, base + 0.5))
     u, since = 1.9, 0.0
-    for polarity, slots in (("p", LATCH_PMOS), ("n", LATCH_NMOS)):
-        if polarity == "n":
+    short = lambda name: fingers(f"XCMP/{name}")
+    sections = [("p", LATCH_PMOS), ("n", LATCH_NMOS), ("n", CLOCK_NMOS), ("p", CLOCK_PMOS)]
+    for index, (polarity, entries) in enumerate(sections):
+        if index and polarity != sections[index - 1][0]:
             u += 2.0
             since = TAP_EVERY
-        for left, right in slots + [(None, None)]:
+        start = u
+        for left, right in slots(entries, short) + [(None, None)]:
             if since >= TAP_EVERY or left is None:
                 tap(polarity, u)
                 u += 2.4
@@ -523,19 +554,26 @@ def draw_latch(canvas, devices, axis, y):
             since += step + 0.9
         if polarity == "p":
             well = u - 0.4
-            canvas.box("nwell", axis - well, base - 1.3, axis + well, base + height + 1.5)
+            if index == 0:
+                canvas.box("nwell", axis - well, base - 1.3, axis + well, base + height + 1.5)
+            else:
+                inner = start - 1.0
+                canvas.box("nwell", axis + inner, base - 1.3, axis + well, base + height + 1.5)
+                canvas.box("nwell", axis - well, base - 1.3, axis - inner, base + height + 1.5)
     return terminals, base, height, (axis - u, axis + u)
 
 
 def draw_loads(canvas, devices, axis, y):
     """The preamplifier's load strings below y, RP to the left of the axis and RM to the right."""
-    strings = [[d for d in devices if d.name == f"XCMP/XR{side}{k}"] for side in "PM" for k in range(1, 9)]
-    strings = [s[0] for s in strings]
+    by_name = {d.name: d for d in devices}
+    strings = [by_name[f"XCMP/XR{side}{k}"] for side in "PM" for k in range(1, LOAD_SEGMENTS + 1)]
+    if any(d.name.startswith("XCMP/XR") and d not in strings for d in devices):
+        raise SystemExit(f"the load strings hold more than {LOAD_SEGMENTS} segments each")
     height = max(d.um("l") for d in strings)
     base = y - height
     terminals = []
-    for k in range(8):
-        for dev, sign in ((strings[k], -1), (strings[8 + k], 1)):
+    for k in range(LOAD_SEGMENTS):
+        for dev, sign in ((strings[k], -1), (strings[LOAD_SEGMENTS + k], 1)):
             w, l = dev.um("w"), dev.um("l")
             near = axis + sign * (1.5 + 3.0 * k)
             x = min(near, near + sign * w)
@@ -548,7 +586,7 @@ def draw_loads(canvas, devices, axis, y):
             canvas.box("m2", x + w / 2, bottom_y - 0.2, far + sign * 0.2, bottom_y + 0.2)
             canvas.stack(far, bottom_y, 2, 3)
             terminals += [(dev.nets[0], x + w / 2, top_y), (dev.nets[1], far, bottom_y)]
-    return terminals, base, height, (axis - 1.5 - 3.0 * 8, axis + 1.5 + 3.0 * 8)
+    return terminals, base, height, (axis - 1.5 - 3.0 * LOAD_SEGMENTS, axis + 1.5 + 3.0 * LOAD_SEGMENTS)
 
 
 def pack(groups, width):
@@ -701,7 +739,8 @@ def route(canvas, channels, array, bus_top, spine_x0, ports):
 
     # BUS UNDER THE ARRAY
     # VC takes the top line, apart from the rest with VSS next, and drops at the left straight to its one channel
-    link = min(c["left"] for c in channels) - 2.0
+    # The latch row reaches further left than the VC row, which must not move VC's link.
+    link = min(c["left"] for c in channels if any(t[0] == "VC" for t in c["terminals"])) - 2.0
     for i, net in enumerate(sorted(bus_nets, key=lambda n: n != "VSS")):
         y = bus_top - 0.5 - (0.0 if net == "VC" else 2.0 + i * TRACK)
         xs = [array["side_x"][net]["left"]] if net in array["side_x"] else []
@@ -730,6 +769,9 @@ def route(canvas, channels, array, bus_top, spine_x0, ports):
     axis = channels[0].get("axis")
     reach_out = max(abs(t[1] - axis) for c in channels if "axis" in c and c is not channels[0]
                     for t in c["terminals"] if t[0] in LINKED) + 1.0
+    # The link stays within the pair's drains, so OP's and OM's tracks next to VC keep their length.
+    reach_out = min(reach_out, min(max(abs(t[1] - axis) for t in channels[0]["terminals"] if t[0] == net)
+                                   for net in LINKED))
     links = {net: [] for net in LINKED}
     for channel in channels:
         terminals = channel["terminals"]

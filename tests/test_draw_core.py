@@ -57,3 +57,28 @@ def test_vc_is_left_out_of_the_levels():
     rows, _, _, _ = tracks(terminals, {"XCMP/OP": [-5.0], "XCMP/OM": [5.0]}, 0.0)
     assert "VC" not in {name for name, *_ in rows}
     assert lengths(rows, "XCMP/OP") == lengths(rows, "XCMP/OM") == 2.0
+
+
+def slots(entries, fingers):
+    """Runs draw_core.slots in the kit's Python; returns its slots, or None when it stops the drawing."""
+    python = os.environ.get("PYTHON_EXE")
+    assert python, "PYTHON_EXE must name a Python with the klayout module"
+    program = "\n".join([
+        "import json, sys",
+        f"sys.path.insert(0, {str(ROOT / 'scripts')!r})",
+        "import draw_core",
+        f"print(json.dumps(draw_core.slots({entries!r}, {fingers!r}.get)))",
+    ])
+    result = subprocess.run([python, "-c", program], capture_output=True, text=True)
+    return json.loads(result.stdout) if result.returncode == 0 else None
+
+
+def test_slots_hold_one_finger_a_side():
+    fingers = {"TAIL": 4, "A": 3, "B": 3, "C": 1}
+    assert slots(["TAIL", ("A", "B"), ("C", None)], fingers) == \
+        [["TAIL", "TAIL"]] * 2 + [["A", "B"]] * 3 + [["C", None]]
+
+
+def test_slots_refuse_an_odd_split_or_unequal_pair():
+    assert slots(["A"], {"A": 3}) is None
+    assert slots([("A", "B")], {"A": 2, "B": 4}) is None
