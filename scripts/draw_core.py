@@ -617,7 +617,12 @@ def draw_rows(canvas, devices, x0, y_top):
     rows += [("latch", None), ("loads", None)]
     rows += [("mos", [("p", r)]) for r in pack([g for g in rest if polarity(g) == "p"], ROW_WIDTH)]
     rows += [("mos", [("n", r)]) for r in pack([g for g in rest if polarity(g) == "n"], ROW_WIDTH)]
-    rows.append(("r", resistors))
+    # VREF1's decoupling takes a row of its own, so the last row stays within the array's width and the
+    # spines, with the bus lines that reach them, stay where they were.
+    decoupling = [d for d in resistors if d.model == "cap_cmim" and d.nets[0] == "VREF1"]
+    rows.append(("r", [d for d in resistors if d not in decoupling]))
+    if decoupling:
+        rows.append(("r", decoupling))
     channels = []
     y = y_top
     pair_x = []
