@@ -13,6 +13,9 @@ Vclk clksrc 0 pulse(0 {vdd} 20n 1n 1n 37.5n 307.7n)
 Rclk clksrc clk 50
 Ven ensrc 0 pwl(0 {vdd} 400n {vdd} 401n 0)
 Ren ensrc en 50
+* The equalizer is released one clock before the deciding edge, as RAMP_INT drops in a lock
+Veq eqsrc 0 pwl(0 0 101n 0 102n {vdd} 288.7n {vdd} 289.7n 0)
+Req eqsrc eq 50
 
 * STIFF INPUT
 Vrs refs 0 0.4
@@ -20,7 +23,7 @@ Rrs refs inns 100
 Vis ins 0 pwl(0 {vstep} 100n {vstep} 101n {v0s})
 Ris ins inps 100
 Vsup vdd vdds 0
-Xs inps inns clk en outs nbias pbias vdds 0 comparator
+Xs inps inns clk en eq outs nbias pbias vdds 0 comparator
 Cls outs 0 5f
 
 * FLOATING ON CODE 9 (4.1 PF)
@@ -30,7 +33,7 @@ Via ina 0 pwl(0 {vstep} 100n {vstep} 101n {v0a})
 Ria ina sa 100
 Sa sa inpa hold 0 sw
 Xca inpa 0 cap_cmim w=52.2u l=52.2u
-Xa inpa inna clk en outa nbias pbias vdd 0 comparator
+Xa inpa inna clk en eq outa nbias pbias vdd 0 comparator
 Cla outa 0 5f
 
 * FLOATING ON CODE 24 (5.9 PF)
@@ -40,7 +43,7 @@ Vib inb 0 pwl(0 {vstep} 100n {vstep} 101n {v0b})
 Rib inb sb 100
 Sb sb inpb hold 0 sw
 Xcb inpb 0 cap_cmim w=62.7u l=62.7u
-Xbb inpb innb clk en outb nbias pbias vdd 0 comparator
+Xbb inpb innb clk en eq outb nbias pbias vdd 0 comparator
 Clb outb 0 5f
 
 * The bench's own switch opens 48 ns before the deciding clock edge at 327.7 ns.

@@ -34,7 +34,7 @@ Vc4 c4 0 {vdd}
 * TUNER, MASTER BANK AND COMPARATOR ON VC
 Xtune vc vref2 vcm ramp_int ramp_rst tune_en pbias vdd 0 tuner
 Xmaster vc c0 c1 c2 c3 c4 vdd 0 master_bank
-Xcmp vc vref1 cmp_clk tune_en cmp_out nbias pbias vdd 0 comparator
+Xcmp vc vref1 cmp_clk tune_en ramp_int cmp_out nbias pbias vdd 0 comparator
 Ccmpout cmp_out 0 30f
 
 .control

@@ -1,4 +1,4 @@
-.subckt comparator INP INN CLK EN OUT NBIAS PBIAS VDD VSS
+.subckt comparator INP INN CLK EN EQ OUT NBIAS PBIAS VDD VSS
 * INPUT BUFFERS
 XMPI1 CLKB CLK VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMNI1 CLKB CLK VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -53,6 +53,12 @@ XRM11 RM10 RM11 VSS rppd w=1u l=30u b=0 m=1
 XRM12 RM11 RM12 VSS rppd w=1u l=30u b=0 m=1
 XRM13 RM12 RM13 VSS rppd w=1u l=30u b=0 m=1
 XRM14 RM13 VSS VSS rppd w=1u l=30u b=0 m=1
+
+* OUTPUT EQUALIZER
+* OP and OM are shorted while the ramp runs and released when it stops. The loads and the latch pair set a
+* time constant near 20 ns, so a free-running preamplifier still lags the ramp by millivolts at the strobe.
+XMNE1 OP EQ OM VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                  $ a few kohm against 2 x 130 kohm of load at ss_cold
+XMNE2 OM EQ OP VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                  $ mirror of XMNE1, so the release injects common mode only
 
 * STRONGARM LATCH
 XMPL0 LS CLKN VDD VDD sg13_lv_pmos w=16u l=0.13u ng=8 as=5.44p ad=5.44p ps=37.44u pd=37.44u             $ sized with the larger pair

@@ -443,8 +443,8 @@ def draw_mos(canvas, dev, fingers, x, y, flip=False):
 # nodes' tracks stay short.
 LATCH_PMOS = ["XMPL0", ("XMPL1", "XMPL2"), ("XMPL3", "XMPL4"), ("XMPS1", "XMPS2"), ("XMPQ3", "XMPQ1"),
               ("XMPQ4", "XMPQ2"), ("XMPQ5", None)]
-LATCH_NMOS = [("XMNL3", "XMNL4"), ("XMNR1", "XMNR2"), ("XMNR3", "XMNR4"), ("XMNS1", "XMNS2"),
-              ("XMNQ3", "XMNQ1"), ("XMNQ4", "XMNQ2"), ("XMNQ5", None)]
+LATCH_NMOS = [("XMNL3", "XMNL4"), ("XMNR1", "XMNR2"), ("XMNR3", "XMNR4"), ("XMNE1", "XMNE2"),
+              ("XMNS1", "XMNS2"), ("XMNQ3", "XMNQ1"), ("XMNQ4", "XMNQ2"), ("XMNQ5", None)]
 CLOCK_NMOS = ["XMNC4", ("XMNC3", "XMNC1"), ("XMNC2", "XMNI2"), ("XMNI1", "XMNO")]
 CLOCK_PMOS = ["XMPC4", ("XMPC3", "XMPC1"), ("XMPC2", "XMPI2"), ("XMPI1", "XMPO")]
 LOAD_SEGMENTS = 14
