@@ -117,11 +117,10 @@ def master_bank(parasitic_units):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--parasitic-units", type=float, default=18.56,
-                        help="VC parasitic outside the bank, in sub-units, taken from held ramps of the extracted "
-                             "core at typical. It sets the typical crossing 0.3 codes above code 14, where the "
-                             "slow and fast corners' crossings, 4.7 codes below and 6.35 above, keep clear of a "
-                             "code edge. The schematic alone wanted 6.41")
+    parser.add_argument("--parasitic-units", type=float, default=19.13,
+                        help="VC parasitic outside the bank, in sub-units, taken from a typical lock of the "
+                             "extracted core, which holds the ramp 1.55 mV below VREF1 at code 14 and 1.46 mV "
+                             "above at code 15. The schematic alone wanted 6.41")
     parser.add_argument("--out", default=str(Path(__file__).resolve().parent.parent / "cells"))
     args = parser.parse_args()
     out = Path(args.out)
