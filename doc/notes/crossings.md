@@ -111,9 +111,42 @@ commit eadef7d), because at 0.2 ns its last search step stopped on a time step t
 - VREF1 through 1 k moves the lock by 0.5% to 1.5%, far past 0.2%, and at ff_hot even 0 ohm against 100 ohm
   moves it by -0.24%. VREF1 reaches only the preamplifier's gate,
   so no DC flows. The shift comes at the decision, when the latch kicks the preamplifier outputs and the pair's
-  gate-drain capacitance carries charge into the VREF1 pin, which has no decoupling in the core. This is
-  not mended. Either a MIM on VREF1 inside the core or a stated VREF1 source (resistance and decoupling) in
-  the Ports table must cover it.
+  gate-drain capacitance carries charge into the VREF1 pin, which had no decoupling in the core. A MIM on
+  VREF1 inside the core now takes it (below).
+
+### VREF1 decoupling
+
+The core now holds 15.2 pF of MIM from VREF1 to VSS (two 70.7 um units, commit 5756e57). When the latch
+fires, the charge it kicks into OP and OM reaches both of the preamplifier's gates, so it moves VC and VREF1
+in the same direction. In a scratch run at ff_hot and code 23 a decision lifted the floating VC by 3.9 mV
+within 1 ns, and VREF1 through 1 kohm by 3.5 mV even with 4.1 pF on it. The trip point then depends on how
+much of that VREF1 keeps, which is what its source sets. The capacitor was sized with the deck's three VREF1
+cases alone at ff_hot, the corner with the largest shift (scratch copies of the deck on the working tree,
+schematic):
+
+| VREF1 capacitance | Comparator | VREF1 0 ohm | VREF1 1 k | 0 ohm against 1 k |
+|---|---|---|---|---|
+| none (commit eadef7d) | as landed | -0.24% | +1.52% | 1.76% |
+| 4.1 pF | latch 8 times, 12 load segments | -0.30% | +0.10% | 0.40% |
+| 10.3 pF | latch 8 times, 12 load segments | -0.15% | +0.03% | 0.18% |
+| 10.3 pF | as in commit 5756e57 | -0.18% | +0.05% | 0.23% |
+| 15.2 pF | as in commit 5756e57 | -0.13% | +0.05% | 0.18% |
+
+The larger latch of the comparator's second mismatch attempt (see the mismatch notes) kicks harder, which is
+why a few picofarads do not suffice. The full deck on commit 5756e57, schematic:
+
+| Corner, code | VREF1 0 ohm | VREF1 1 k | VREF2 0 ohm | VREF2 1 k | VCM 0 ohm | VCM 1 k |
+|---|---|---|---|---|---|---|
+| tt, 15 | -0.008% | +0.036% | 0 | +0.004% | -0.11% | **+0.25%** |
+| ss_cold, 9 | -0.004% | +0.032% | +0.004% | +0.008% | -0.11% | **+0.42%** |
+| ff_hot, 23 | -0.13% | +0.055% | 0 | 0 | +0.09% | -0.012% |
+
+VREF1 now moves the trip point by 0.04% at tt and ss_cold and 0.18% at ff_hot between 0 ohm and 1 kohm, inside
+0.2% at every corner. ss_cold and ff_hot are `signoff sim` runs of the deck of commit eadef7d (0.25 ns step)
+with `--at mcode=9` and `--at mcode=23`. At tt the same run stopped on a time step too small at the compare
+edge (node xbias.pdb, four of the 71 transients), so tt comes from a scratch copy of the deck with a 0.2 ns
+step, as in the first tt run. VCM's shift through 1 k moved from 0.22% to 0.25% at tt and from 0.31% to 0.42%
+at ss_cold, and VCM's source is still being settled in the Ports table.
 
 ## Held ramp at hot: floating master plates below ground
 

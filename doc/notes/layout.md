@@ -70,9 +70,11 @@ strip in rows 6 and 7).
 
 The devices on VC (reset pair and its dummies, the steering switch on VC, the comparator's input pair) share the
 row next to the array, so VC has one short track and drops straight to the bus at the left. The comparator's
-latch and its preamplifier loads take the next two rows (see below). The other MOS devices follow in netlist
-order in PMOS rows, then NMOS rows, and the resistors (Rn's 64 segments among them) and `opamp_ref`'s 52 um
-compensation MIM take the last row. Every finger of a multi-finger device is its own ng=1 PCell with w/ng,
+latch with its clock buffers, and its preamplifier loads, take the next two rows (see below). The other MOS
+devices follow in netlist order in PMOS rows, then NMOS rows. The resistors (Rn's 64 segments among them) and
+`opamp_ref`'s 52 um compensation MIM take the next row, and the two 70.7 um MIMs on VREF1 a row of their own
+at the bottom, which keeps the spines where they were. VREF1's capacitance is split in two because the kit
+allows at most 5625 um2 in one MIM (MIM.g). Every finger of a multi-finger device is its own ng=1 PCell with w/ng,
 which LVS merges back. The input pairs of the preamplifier (16 fingers) and of `opamp_ref` (32 fingers) each
 take one row in ABBA order, with a tie before the pair and after each quartet. Each MOS row has a substrate or
 well tie at least every 12 um. Each row has a channel above it with a Metal4 track per net, Metal3 drops from
@@ -85,13 +87,21 @@ The comparator is drawn as two mirror-image halves about the centre of its input
 XP, XPB and the RP string) lies to the left, the M half to the right.
 
 - The StrongARM latch, the SR inverters and the output latch take one row under the pair's row: PMOS in the
-  middle under one n-well with a tie on the axis, NMOS at both ends. The left half's fingers are the kit's
-  PCells mirrored, so drops, ties and pads lie at mirrored places. The tail device's two fingers sit one on
-  each side of the axis. The output latch is not symmetric in the schematic (a NAND2 on Q, a NAND3 on QB), so
-  its third NMOS and PMOS on the QB side face empty slots.
-- The load strings RP and RM (eight 30 um segments each) take the row below, RP1 and RM1 next to the axis.
+  middle under one n-well with a tie on the axis, NMOS on both sides of it. The left half's fingers are the
+  kit's PCells mirrored, so drops, ties and pads lie at mirrored places. Each slot holds one finger on each
+  side. The fingers of the tail device and of the CLKN driver are split half and half about the axis. The
+  output latch is not symmetric in the schematic (a NAND2 on Q, a NAND3 on QB), so its third NMOS and PMOS on
+  the QB side face empty slots.
+- The output equalizer's two switches sit after the latch's reset switches, XMNE1 (drain on OP) on the left
+  and XMNE2 (drain on OM) on the right, so each of OP and OM reaches both halves of the latch row and crosses
+  over at the axis there.
+- The clock buffers and the output inverter lie beyond the latch's NMOS in the same row, NMOS first and PMOS
+  at both ends under wells of their own. CLKN and QB thus stay inside the latch's channel, and the tracks of
+  the latch nodes end at the latch's NMOS.
+- The load strings RP and RM (fourteen 30 um segments each) take the row below, RP1 and RM1 next to the axis.
 - OP and OM run from the pair's channel to the latch's and the loads' channels on one Metal5 line each, at
-  points mirrored about the axis. No comparator net inside these three channels goes to the spines.
+  points mirrored about the axis and never beyond the input pair's outer drains. No comparator net inside
+  these three channels goes to the spines, apart from the clock input, the enable, RAMP_INT and CMP_OUT.
 - In these channels the other nets take the lowest tracks, and each pair (XPB and XMB, DP and DM, OP and OM,
   XP and XM, the load taps) lies above them between VSS tracks that run to the VSS spine. Where a pair's
   halves do not overlap they share one level, so both see the same neighbours.
@@ -126,25 +136,32 @@ b05b319 and tt (output read 30 ns after the edge), VC through 100 ohm read +0.16
 
 The figures of commit 7398214 were taken with the search widened to ±100 mV (bench of commit 5c2bc81, run on
 that commit's extracted netlist by hand), the others by `signoff sim` and `signoff run` on the bench of commit
-5c2bc81. Couplings and totals of the comparator nodes, extracted:
+5c2bc81. With the larger latch and the output equalizer (commit d1eed3f) the extracted offset reads
+−0.008 mV at tt, −0.022 mV at ss_cold and +0.017 mV at ff_hot (`signoff run signoff/core.toml`). Couplings and
+totals of the comparator nodes, extracted:
 
-| Node or coupling, P half against M half | Commit 7398214 | Commits b05b319 and 55eab3f |
-|---|---|---|
-| OP, OM in all | 192.5, 218.1 fF | 51.8, 52.0 fF |
-| DP, DM in all | 180.9, 176.9 fF | 19.4, 19.4 fF |
-| XP, XM in all | 190.6, 195.0 fF | 46.6, 46.7 fF |
-| XPB, XMB in all | 170.2, 146.3 fF | 15.8, 16.1 fF |
-| XP, XM to the preamplifier's tail | 0.2, 54.2 fF | 0, 0 |
-| OP, OM to the tail | 14.4, 46.0 fF | 3.0, 2.8 fF |
-| OP to DP, OM to DM | 32.0, 30.3 fF | 0.63, 0.63 fF |
-| OM to DP, OP to DM | 31.1, 0.1 fF | 0, 0 |
-| DP to XP, DM to XM | 41.2, 31.9 fF | 1.80, 1.80 fF |
-| DM to XP, DP to XM | 2.8, 2.5 fF | 1.50, 1.50 fF |
-| DM to XPB, DP to XMB | 37.4, 0.1 fF | 0, 0 |
-| DP, DM to CLKN | 1.1, 11.5 fF | 0.22, 0.24 fF |
-| XP, XM to CLKN | 1.2, 1.6 fF | 0.79, 0.81 fF |
-| XP to XM | 73.2 fF | 1.6 fF |
-| OP to OM | 25.1 fF | 0.8 fF |
+| Node or coupling, P half against M half | Commit 7398214 | Commits b05b319 and 55eab3f | Commit d1eed3f |
+|---|---|---|---|
+| OP, OM in all | 192.5, 218.1 fF | 51.8, 52.0 fF | 161.1, 161.1 fF |
+| DP, DM in all | 180.9, 176.9 fF | 19.4, 19.4 fF | 60.5, 60.5 fF |
+| XP, XM in all | 190.6, 195.0 fF | 46.6, 46.7 fF | 134.3, 134.4 fF |
+| XPB, XMB in all | 170.2, 146.3 fF | 15.8, 16.1 fF | 23.1, 23.4 fF |
+| XP, XM to the preamplifier's tail | 0.2, 54.2 fF | 0, 0 | 0, 0 |
+| OP, OM to the tail | 14.4, 46.0 fF | 3.0, 2.8 fF | 4.36, 4.07 fF |
+| OP to DP, OM to DM | 32.0, 30.3 fF | 0.63, 0.63 fF | 3.84, 3.84 fF |
+| OM to DP, OP to DM | 31.1, 0.1 fF | 0, 0 | 0.12, 0.12 fF |
+| DP to XP, DM to XM | 41.2, 31.9 fF | 1.80, 1.80 fF | 5.65, 5.65 fF |
+| DM to XP, DP to XM | 2.8, 2.5 fF | 1.50, 1.50 fF | 7.26, 7.26 fF |
+| DM to XPB, DP to XMB | 37.4, 0.1 fF | 0, 0 | 0, 0 |
+| DP, DM to CLKN | 1.1, 11.5 fF | 0.22, 0.24 fF | 0.31, 0.31 fF |
+| XP, XM to CLKN | 1.2, 1.6 fF | 0.79, 0.81 fF | 0.67, 0.67 fF |
+| XP to XM | 73.2 fF | 1.6 fF | 14.1 fF |
+| OP to OM | 25.1 fF | 0.8 fF | 5.3 fF |
+| OP, OM to RAMP_INT | | | 1.40, 1.41 fF |
+
+At commit d1eed3f the latch devices are eight times larger and the row is longer, so the latch nodes carry
+about three times as much. OP and OM reach both halves of the latch row for the equalizer, which took them from
+91 fF each (commit 83b6c6b, without it) to 161 fF, most of it to the VSS shields.
 
 Most of what is left on these nodes is the VSS shields. XPB and XMB differ by 0.3 fF, which the output
 latch's unequal inputs bring. With the extracted netlist of the first drawing of this layout, 0.7 fF more on

@@ -120,18 +120,104 @@ The latch's own offset, divided by a preamplifier gain of only 5, dominates, and
 own. Closing it takes both a larger preamplifier pair and a latch with more area behind more gain. The pair
 loads VC, so the master's VC allowance in `gen_banks.py` must be taken again with a tuned run, and a larger
 latch input kicks harder at the crossing where the kickback already misses (see the crossings notes). The
-comparator was not changed.
+first attempt left the comparator as it was.
 
-A second attempt, drawn and extracted but not kept in the tree, gave the latch eight times the area, the
-preamplifier loads fourteen segments for a gain of 12 at ss_cold, and VREF1 15.2 pF of MIM inside the core
-against the latch's harder kickback. On the schematic the offset's 3 sigma came to -1.33 to +1.37 mV, and on the
-extracted core to -1.16 to +1.42 mV (20 samples at ss_cold, CI's draw), within the 1.5 mV bound, and VREF1 through
-1 kohm moved the lock by 0.18% at most (`source_impedance`, schematic). But the first typical lock of the macro
-with that core (`tuned`, tt, extracted) stopped at code 14 with the held ramp at -6.70 mV and -1.22 mV at the
-code above: the comparator did not trip with VC 1.2 mV below VREF1, although the same ramp had tripped it at
-code 15 with the first latch. The lock margins then fail. The cause has not been found yet (most likely the
-larger latch's kickback onto the floating VC, which `comparator_threshold` holds on the schematic only), so the
-comparator keeps its first latch and the offset row stays open.
+### Comparator offset, attempt 2
+
+The second attempt left the preamplifier's pair and everything else on VC as it was and worked on the latch's
+share alone (branch `layout`, commits 5756e57 and 1f75e13). The latch devices have eight times their area, and
+longer load strings of the same rppd segment raise the preamplifier's gain. VREF1 got 15.2 pF of MIM inside
+the core against the larger latch's kickback (crossings notes, VREF1 decoupling).
+
+| Device | Attempt 1 | Attempt 2 |
+|---|---|---|
+| Latch input pair XMPL1, XMPL2 | 2 um by 1 um | 16 um by 1 um, 8 fingers |
+| Cross-coupled PMOS XMPL3, XMPL4 | 2 um by 0.13 um | 8 um by 0.26 um, 4 fingers |
+| Cross-coupled NMOS XMNL3, XMNL4 | 1 um by 0.13 um | 4 um by 0.26 um, 4 fingers |
+| Latch tail XMPL0 | 4 um by 0.13 um | 16 um by 0.13 um, 8 fingers |
+| Load strings RP, RM | 8 segments of 1 um by 30 um | 14 segments |
+
+The gain from VC to OP minus OM is 7.2 at ss_cold (5.8 at tt, 4.7 at ff_hot) with eight segments and 12.2
+(9.8, 8.0) with fourteen. The strings lift OP and OM from 0.27 V to 0.47 V at ss_cold, and the latch's PMOS
+input pair then has only about 0.6 V of gate drive. Sixteen segments (gain 13.6) made the latch too slow to
+decide, and the cross-coupled devices are 0.26 um long rather than longer for the same reason.
+
+Each step below is `core_mismatch` at ss_cold with CI's draw (20 samples), on the schematic unless the row
+says otherwise. The middle rows ran on the working tree between commits d8f6f63 and 5756e57, the extracted
+one on a scratch configuration that gave the core its layout.
+
+| Latch area | Load segments | Offset sigma | Mean minus and plus 3 sigma |
+|---|---|---|---|
+| as landed (attempt 1, commit b12ae03) | 8 | 1.2 to 1.5 mV | **-4.28 to +4.58 mV** |
+| 4 times (8 um by 1 um pair) | 12 | 0.553 mV | **-1.63 to +1.69 mV** |
+| 8 times | 12 | 0.490 mV | **-1.43 to +1.51 mV** |
+| 8 times | 14 | 0.452 mV | -1.35 to +1.36 mV |
+| 8 times, commit 5756e57, schematic | 14 | 0.450 mV | -1.33 to +1.37 mV |
+| 8 times, commit 1f75e13, extracted core | 14 | 0.43 mV | -1.16 to +1.42 mV |
+
+`comparator_threshold` on commit 5756e57 (schematic) read a shift of 0.069 mV at tt, 0.054 mV at ss_cold and
+0.279 mV at ff_hot against 0.5 mV. But the first typical lock of the macro with that core (`tuned`, tt,
+extracted) stopped at code 14 with the held ramp at -6.70 mV, and -1.22 mV at the code above, so the
+comparator had not tripped with VC 1.2 mV below VREF1. The lock margins failed, and the attempt was not kept.
+
+### Comparator offset, attempt 3
+
+The third attempt takes attempt 2's comparator and VREF1 decoupling onto the present tuner and master bank
+(commits ad7e469 and 83b6c6b, which draw the latch row, the loads and the VREF1 row on the new track order),
+and adds an output equalizer to the preamplifier (commit d1eed3f, comparator notes). The master's allowance
+was then taken again (commit 00b80f3).
+
+#### Cause of the in-situ offset
+
+A scratch deck runs one reset, one 153.8 ns ramp at a fixed code, the hold and one strobe on the extracted core,
+with VREF1 through 100 ohm and VC floating on the master as in a lock. It bisects VREF1's source in six steps and
+reads VC minus VREF1 at the strobe where CMP_OUT changes (the in-situ trip) and OP minus OM just before the
+strobe. The offset column is `comparator_offset` (VC held, one strobe after a reset), extracted.
+
+| Comparator, commit | Corner, code | In-situ trip | OP minus OM at the strobe | `comparator_offset` |
+|---|---|---|---|---|
+| attempt 2 ported, 83b6c6b | tt, 14 | **-2.65 to -2.69 mV** | +19.6 mV with VC 1.21 mV below VREF1 | within ±0.5 mV, figure not kept |
+| with equalizer, d1eed3f | tt, 14 | +0.04 to +0.08 mV | -9.4 mV with VC 1.19 mV below VREF1 | -0.008 mV |
+| with equalizer, d1eed3f | ss_cold, 10 | -0.02 to -0.07 mV | +26.4 mV with VC 2.93 mV above VREF1 | -0.022 mV |
+
+Without the equalizer, OP minus OM still had the sign of VC above VREF1 one clock after the ramp stopped. It
+fell from 216 mV at the end of the ramp through 79 mV 18 ns later to 19.6 mV at the strobe, a time constant of
+about 19 ns, where a static gain of 9.8 would give -11.9 mV. At ss_cold the same deck read +81.8 mV with VC
+2.87 mV above VREF1 against about +35 mV static. The fourteen-segment loads and the eight-times latch pair
+slowed the preamplifier by about three times (comparator notes, Output equalizer), and the static benches
+hold VC still, so they never see it. The latch's kickback and VREF1's source were not the cause, because the
+same latch with the same VREF1 trips within 0.1 mV of its static offset once the outputs are equalized.
+
+#### Lock, kickback and mismatch
+
+| Run | Commit | Corner | Figure |
+|---|---|---|---|
+| `tuned`, extracted core, allowance 18.56 | d1eed3f | tt | code 14, held ramp **-0.11 mV** at code 14 and +2.84 mV at code 15 |
+| `tuned`, extracted core, allowance 19.13 | 00b80f3 | tt | code 14, held ramp -1.55 mV at code 14 and +1.46 mV at code 15, 248.3 kHz |
+| `tuned`, extracted core, allowance 19.13 | 00b80f3 | ss_cold | code 9, held ramp -10.14 mV at code 9 and +1.10 mV at code 10, 238.7 kHz |
+| `tuned`, extracted core, allowance 19.13 | 00b80f3 | ff_hot | code 20, held ramp -3.86 mV at code 20 and +1.47 mV at code 21, 261.1 kHz |
+| `tuned`, main's comparator, allowance 18.56 | ebe6ec7 | tt | code 14, held ramp **-0.15 mV** at code 14 and +2.58 mV at code 15 |
+| `comparator_threshold`, schematic | d1eed3f | tt, ss_cold, ff_hot | shift 0.074, 0.059 and 0.270 mV |
+| `core_mismatch`, extracted core, 20 samples, CI's draw | 00b80f3 | ss_cold | offset sigma 0.394 mV, mean minus and plus 3 sigma -1.14 to +1.22 mV |
+
+The comparator now trips on the right side of VREF1 in the lock. With the allowance of 18.56 sub-units the
+lock misses `lock_margin_below`, and so does the comparator of commit ebe6ec7, so that miss is not the
+comparator's. In a lock the held ramp at code 14 sits about 1.1 mV higher than after a single ramp from reset
+(-1.19 mV), and the step from code 15 to code 14 is 2.95 mV against 4.83 mV after single ramps. In the lock
+with 18.56 sub-units the held ramp fell by 2.3 to 3.0 mV wherever the count turned bit 0 off (19 to 18, 17 to
+16, 15 to 14) and by 6.0 to 6.4 mV wherever it turned bit 0 on (18 to 17, 16 to 15). The cause was not looked
+into. The allowance went up by 0.57 sub-units to 19.13, which centres the typical lock between the two margins.
+With the lock's code step, held ramps of -1.5 mV and +3.4 mV cannot both be had.
+
+The offset row is met on the extracted core, with 0.28 mV to spare. The equalizer is open in
+`core_mismatch`, so the row sees the same comparator as attempt 2 did (-1.16 to +1.42 mV on its own layout).
+In a lock, however, the preamplifier reaches only 0.74 to 0.8 of its static gain by the strobe, so the latch's
+share of the offset is a quarter to a third larger there than the row shows. The same run read the master
+against the slave at code 0 at -0.68 to -0.56%, still outside 0.45% (-0.66 to -0.54% in the .ci/run of commit
+20d1a46), and the ramp current at -0.42 to +0.59%, against 0.71%. With the allowance at
+19.13, ss_cold and ff_hot lock at 238.7 and 261.1 kHz, inside the 235 to 265 kHz row but outside the 4% stretch
+row. `tuned` was not run at those corners with 18.56 sub-units, so whether the allowance moved their codes is not
+known.
 
 ## Planted bank fault
 
