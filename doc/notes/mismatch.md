@@ -172,13 +172,15 @@ was then taken again (commit 00b80f3).
 A scratch deck runs one reset, one 153.8 ns ramp at a fixed code, the hold and one strobe on the extracted core,
 with VREF1 through 100 ohm and VC floating on the master as in a lock. It bisects VREF1's source in six steps and
 reads VC minus VREF1 at the strobe where CMP_OUT changes (the in-situ trip) and OP minus OM just before the
-strobe. The offset column is `comparator_offset` (VC held, one strobe after a reset), extracted.
+strobe. The offset column is `comparator_offset` (VC held, one strobe after a reset), extracted. For commit
+83b6c6b it is a `signoff sim` run on a copy of that commit's tree, which read -0.0365 mV at ss_cold.
 
 | Comparator, commit | Corner, code | In-situ trip | OP minus OM at the strobe | `comparator_offset` |
 |---|---|---|---|---|
-| attempt 2 ported, 83b6c6b | tt, 14 | **-2.65 to -2.69 mV** | +19.6 mV with VC 1.21 mV below VREF1 | within ±0.5 mV, figure not kept |
+| attempt 2 ported, 83b6c6b | tt, 14 | **-2.65 to -2.69 mV** | +19.6 mV with VC 1.21 mV below VREF1 | -0.022 mV |
 | with equalizer, d1eed3f | tt, 14 | +0.04 to +0.08 mV | -9.4 mV with VC 1.19 mV below VREF1 | -0.008 mV |
 | with equalizer, d1eed3f | ss_cold, 10 | -0.02 to -0.07 mV | +26.4 mV with VC 2.93 mV above VREF1 | -0.022 mV |
+| with equalizer, d1eed3f | ff_hot, 20 | +0.06 to +0.15 mV | -17.2 mV with VC 2.60 mV below VREF1 | +0.017 mV |
 
 Without the equalizer, OP minus OM still had the sign of VC above VREF1 one clock after the ramp stopped. It
 fell from 216 mV at the end of the ramp through 79 mV 18 ns later to 19.6 mV at the strobe, a time constant of
