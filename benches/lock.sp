@@ -4,7 +4,8 @@ daybreak lock from power-up, whole macro with its logic
 .include $ROOT/cells/daybreak_logic.spice
 .include $ROOT/cells/daybreak.spice
 .model daybreak_ctrl d_cosim simulation="$ROOT/build/cosim/daybreak_cosim.so" delay=0.3n
-.option reltol=1e-3
+* KLU solves the extracted core about a fifth faster than the default solver, with the same codes and times.
+.option reltol=1e-3 klu
 .csparam half = {vdd/2}
 
 * SUPPLY, RAMPED WITH PD HIGH
