@@ -294,17 +294,16 @@ def test_a_negative_vcm_source_fails(ohm, farad):
         frontend.VcmSource(ohm, farad)
 
 
-def test_tuned_vcm_takes_both_worst_sources_unless_a_sweep_names_one():
-    worst = tuned_vcm.sources({})
-    assert [(v.ohm, v.farad) for v in worst.values()] == [(200.0, 20e-12), (200.0, 10e-9)]
-    assert list(worst) == ["", "decoupled_"]
-    swept = tuned_vcm.sources({"SIGNOFF_VCM_OHM": "1000.0", "SIGNOFF_VCM_FARAD": "2e-10"})
-    assert [(v.ohm, v.farad) for v in swept.values()] == [(1000.0, 2e-10)]
-    assert tuned_vcm.sources({"SIGNOFF_VCM_OHM": "500"})[""].farad == 0.0
+def test_tuned_vcm_takes_its_source_from_the_row():
+    vcm = tuned_vcm.source({"SIGNOFF_VCM_OHM": "200", "SIGNOFF_VCM_FARAD": "1e-08"})
+    assert (vcm.ohm, vcm.farad) == (200.0, 10e-9)
+    assert tuned_vcm.source({"SIGNOFF_VCM_OHM": "1000.0", "SIGNOFF_VCM_FARAD": "0"}).lines() == ["Rcm vcm_src vcm 1000"]
 
 
-@pytest.mark.parametrize("environ", [{"SIGNOFF_VCM_OHM": "1k"}, {"SIGNOFF_VCM_FARAD": ""},
-                                     {"SIGNOFF_VCM_OHM": "-100"}])
-def test_tuned_vcm_refuses_a_garbled_source(environ):
+@pytest.mark.parametrize("environ", [{}, {"SIGNOFF_VCM_OHM": "200"}, {"SIGNOFF_VCM_FARAD": "2e-11"},
+                                     {"SIGNOFF_VCM_OHM": "1k", "SIGNOFF_VCM_FARAD": "0"},
+                                     {"SIGNOFF_VCM_OHM": "200", "SIGNOFF_VCM_FARAD": ""},
+                                     {"SIGNOFF_VCM_OHM": "-100", "SIGNOFF_VCM_FARAD": "0"}])
+def test_tuned_vcm_refuses_a_missing_or_garbled_source(environ):
     with pytest.raises(frontend.BenchError):
-        tuned_vcm.sources(environ)
+        tuned_vcm.source(environ)

@@ -67,8 +67,11 @@ take as the worst source of each class the largest resistance with the capacitan
 larger capacitor sags less over a tune of about 7 us. Both edges follow from that argument and were not swept
 further.
 
-`tuned_vcm` locks at ss_cold through both worst sources and holds each corner to 235 to 265 kHz (rows
-`vcm_source_corner` and `vcm_decoupled_corner`). At commit d76725c it read 250.07 kHz through 200 ohm and 20 pF and
+`tuned_vcm` locks at ss_cold through each worst source and holds each corner to 235 to 265 kHz (rows
+`vcm_source_corner` and `vcm_decoupled_corner`). Each row names its source by the conditions `vcm_ohm` and
+`vcm_farad`, so the two locks run side by side as two runs of the bench. A sweep by hand that gives only
+`--at vcm_ohm=R` keeps each row's capacitor, and a plain resistance needs `--at vcm_farad=0` as well.
+At commit d76725c it read 250.07 kHz through 200 ohm and 20 pF and
 251.63 kHz through 200 ohm and 10 nF, both at code 9, against 250.62 kHz through the bench's 100 ohm. The 20 pF
 already takes 0.65 mV off the ramp, so the undecoupled class leaves 0.9 mV to the code above and the decoupled one
 0.54 mV. A flip to code 10 would cost about 3% (242.88 kHz in the 200 pF run), still in the band. The 200 ohm limit
