@@ -204,7 +204,7 @@ def held_deck(corner, title, code, signal, control, options=(), leapfrog=None, v
         ladder = [f".include {leapfrog}"]
     return "\n".join([
         f"{title} at {corner.name}, code {code}",
-        includes(corner, parents), *ladder, ".option klu", *options,
+        includes(corner, parents), *ladder, *options,
         f"Vdd vdd 0 {corner.vdd}",
         references(vcm), half_bridge(signal), adc_load(),
         held_analog(corner, code),

@@ -10,7 +10,9 @@ import frontend  # noqa: E402
 import lock  # noqa: E402
 import logic_power  # noqa: E402
 import measure  # noqa: E402
+import noise  # noqa: E402
 import stability  # noqa: E402
+import tuned  # noqa: E402
 import tuned_vcm  # noqa: E402
 import wake  # noqa: E402
 
@@ -275,6 +277,11 @@ def test_lock_deck_feeds_vcm_as_given(corner):
     assert "Vpdsrc pd_base 0 pwl(0 1.08 1e-06 1.08 1.001e-06 0.0)" in text
     assert text.startswith("daybreak lock") and "Xmacro vin vout vcm" in text
     assert "Ccm" not in frontend.lock_deck(corner, [], ["tran 5n 1u uic"])
+
+
+def test_the_noise_deck_alone_keeps_the_default_solver(corner):
+    assert "klu" not in noise.noise_deck(corner, 15).lower()
+    assert ".option klu\n" in tuned.ac_deck(corner, 15)
 
 
 def test_pd_line_steps_at_each_edge():
