@@ -20,7 +20,7 @@ def sine_deck(corner, code, amplitude):
     control = ["save v(vout)", f"tran 20n {stop:.6g} 0 20n",
                "set wr_singlescale", "set wr_vecnames", "wrdata sine.dat v(vout)"]
     return frontend.held_deck(corner, "daybreak distortion", code, f"sin(0 {amplitude:.6g} {TONE_HZ:g})", control,
-                              options=[".option method=gear reltol=1e-4 klu"])
+                              options=[".option method=gear reltol=1e-4"])
 
 
 def main():
