@@ -56,8 +56,7 @@ Vhold hold 0 pwl(0 1 10n 1 11n 0)
 Xcore vcm vref1 vref2 tune_en ramp_int ramp_rst cmp_clk cmp_out mcode0 mcode1 mcode2 mcode3 mcode4
 + scode0 scode1 scode2 scode3 scode4 o1 vg1 nbias pbias vc vdd 0 core
 
-* KLU takes about 40% off each transient of the extracted core, with the same trip point and capacitances.
-.option method=gear reltol=1e-4 klu
+.option method=gear reltol=1e-4
 .save v(cmp_out) v(vdd) v(vref2) v(xcore.xtune.src) i(vvc) i(vvg)
 .control
 op

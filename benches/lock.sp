@@ -4,7 +4,8 @@ daybreak lock from power-up, whole macro with its logic
 .include $ROOT/cells/daybreak_logic.spice
 .include $ROOT/cells/daybreak.spice
 .model daybreak_ctrl d_cosim simulation="$ROOT/build/cosim/daybreak_cosim.so" delay=0.3n
-* KLU solves the extracted core about a fifth faster than the default solver, with the same codes and times.
+* KLU runs the lock of the extracted core about a fifth faster, with the same codes and times. Decks that start
+* from an operating point keep the default solver, because under KLU it settles the floating bank plates elsewhere.
 .option reltol=1e-3 klu
 .csparam half = {vdd/2}
 

@@ -12,7 +12,6 @@ HIGH_HZ = 250e3
 
 
 def noise_deck(corner, code):
-    # ngspice refuses .noise under KLU, so this deck alone keeps the default solver
     control = ["noise v(vout) vsig dec 50 500 300k", "setplot noise1",
                "set wr_singlescale", "set wr_vecnames", "wrdata noise.dat inoise_spectrum onoise_spectrum"]
     return frontend.held_deck(corner, "daybreak noise", code, "dc 0 ac 1", control)

@@ -96,7 +96,7 @@ def deck(corner):
     netlist.write_text(probed_gate(corner.netlist.read_text(), REFERENCE_PROBE))
     return "\n".join([
         f"daybreak loop gains at {corner.name}",
-        f".include {corner.header}", f".include {netlist}", cells_text(), ".option klu",
+        f".include {corner.header}", f".include {netlist}", cells_text(),
         f"Vdd vdd 0 {vdd}",
         frontend.references(), frontend.half_bridge("dc 0"), frontend.adc_load(), held,
         *control, ".endc", ".end",

@@ -13,8 +13,7 @@ import measure
 def ac_deck(corner, code, record="ac", leapfrog=None, vcm=frontend.BENCH_VCM):
     control = ["save v(vout)", "ac dec 100 1k 2meg", "let gain = vm(vout)",
                "set wr_singlescale", "set wr_vecnames", f"wrdata {record}.dat gain"]
-    return frontend.held_deck(corner, "daybreak tuned AC", code, "dc 0 ac 1", control, options=[".option klu"],
-                              leapfrog=leapfrog, vcm=vcm)
+    return frontend.held_deck(corner, "daybreak tuned AC", code, "dc 0 ac 1", control, leapfrog=leapfrog, vcm=vcm)
 
 
 def corner_and_gain(corner, code, record="ac", leapfrog=None, vcm=frontend.BENCH_VCM):

@@ -80,7 +80,7 @@ def edges_while(time, value, level, windows):
 def final_vout(corner, code):
     """VOUT at DC with the code held, the value that the wake-up settles to."""
     control = ["op", "let final_vout = v(vout)", "print final_vout"]
-    deck = frontend.held_deck(corner, "daybreak settled output", code, SENSOR_OFFSET, control, options=[".option klu"])
+    deck = frontend.held_deck(corner, "daybreak settled output", code, SENSOR_OFFSET, control)
     return frontend.read_values(frontend.run(corner, "final", deck), ["final_vout"])["final_vout"]
 
 

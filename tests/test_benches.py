@@ -279,9 +279,10 @@ def test_lock_deck_feeds_vcm_as_given(corner):
     assert "Ccm" not in frontend.lock_deck(corner, [], ["tran 5n 1u uic"])
 
 
-def test_the_noise_deck_alone_keeps_the_default_solver(corner):
+def test_only_the_lock_deck_asks_for_klu(corner):
+    assert ".option reltol=1e-3 klu\n" in frontend.lock_deck(corner, [], ["tran 5n 1u uic"])
+    assert "klu" not in tuned.ac_deck(corner, 15).lower()
     assert "klu" not in noise.noise_deck(corner, 15).lower()
-    assert ".option klu\n" in tuned.ac_deck(corner, 15)
 
 
 def test_pd_line_steps_at_each_edge():
