@@ -99,7 +99,17 @@ time on a loaded machine. The wake-up bench at ss_cold stays the longest, at abo
 - KLU in place of the default sparse solver ran the tt lock in 186 s against 211 s (same points, different load)
   and printed singular-matrix warnings at the bias's gated node `xbias.pdi`. Its ss_cold run through 1 kohm with
   `xtrtol=3` stopped at the same instant as the sparse one, so that stop was not the solver's. KLU is left out on
-  the schematic. It may pay once the extracted core adds its wiring nodes.
+  the schematic. On the extracted core the lock deck now uses it (see "Sign-off time with the extracted core").
+- KLU in the decks that start from an operating point, on the extracted core (`signoff sim` at ss_cold, the
+  benches of commit 38f79f5). It took `core_mismatch` from 89 s to 55 s a run and `stability` from 3.6 to 2.1 min, and the AC of `tuned` from 13 to 7 s, but it moved figures.
+  The first mismatch sample of `core_mismatch` at ss_cold read an offset of +0.122 mV against -1.040 mV, a bank
+  figure at code 0 of -0.5754% against -0.5808% and a ramp error of -0.25029% against -0.25030% (the second
+  sample was the same). `thd` at ss_cold read -79.686 dB against -79.709 dB, where reltol=1e-5 reads -79.708 dB.
+  The operating points differ. In that sample's first strobe the default solver starts the comparator's latch
+  balanced (`xcore.xcmp_q` 0.526 V, `xcore.xcmp_qb` 0.531 V) and the master's off plate `xcore.xmast_m4` at 0 V,
+  where KLU starts the latch set (1.08 V and 0 V) and the plate at 0.392 V. In the held decks KLU reports a singular
+  matrix at the filter's floating bank plates (`xdut.xfilt.xb3.p2`) before gmin stepping. These decks keep the
+  default solver. ngspice also refuses `.noise` under KLU.
 
 ## Wake-up record too short with the extracted core
 
@@ -109,3 +119,78 @@ with a period of about 5 us. The record kept only 2 us after the last lock, and 
 DC value (0.7037 V) at the end, against a band of 7 mV. The record now keeps 8 us after the last lock. On the
 schematic the same step had settled inside 2 us, so the shorter record had passed there.
 
+## Sign-off time with the extracted core
+
+`signoff run` hands its simulations to 8 workers in the order of the rows, the specification's rows first and then
+the project's own in the order of `signoff/daybreak.toml`. Each worker runs one ngspice at a time, and a run waits
+for a free worker, so the sign-off ends with whichever run ends last. Its length is set by the longest run and by
+how late the long runs start.
+
+We timed single runs with `signoff sim` on the extracted core, at commit 06cb332 (before) and with the lock deck on
+KLU and `tuned_vcm` split (after, the benches of commit 7cb3937). The after runs of `wake`, `tuned_vcm` and `thd` also
+had their operating-point decks on KLU, which was then taken out again (see "Tried and left out"). Up to three of our
+runs went at a time while other work shared the 8 cores, with a load average of 6 to 9, so wall times scatter by
+about 10%. The point counts do not scatter.
+
+| Bench | Corner | Before | After | Record |
+|---|---|---|---|---|
+| `wake` | ss_cold | 26.2 min | 21.2 min | 72,248 and 72,246 points over 36.5 us |
+| `tuned_vcm`, both sources | ss_cold | 18.8 min in one run | 6.9 and 6.6 min in two runs | 23,667 and 23,663 points a lock (10 nF) |
+| `tuned`, lock alone (after by hand, on the deck that `signoff sim` wrote) | ss_cold | 8.0 min | 6.9 min | 23,702 and 23,722 points |
+| `thd` | ss_cold | 10.1 min (lock 8.5, sine 1.6 min) | lock 6.4 min, sine as before | |
+| `power` | tt | 8.2 min | 5.5 min | |
+| `noise` (at 85 C) | tt | 7.5 min | 5.9 min | |
+| `stability` | ss_cold | 3.6 min | unchanged | 26 AC sweeps |
+| `core_mismatch` | ss_cold | 93 to 97 s a run | unchanged | 12 transients of 5.1 to 7.2 s |
+| `comparator_threshold` | ss_cold | 2.0 min | unchanged | schematic |
+| the other eight benches | ss_cold | 1.0 min in all | unchanged | schematic |
+
+The `.ci/run` of commit 20d1a46 spent 1776 s in the macro's spec check. Two runs set that length:
+
+- The wake-up record at ss_cold is the longest run by far. It is the fifth run of the list, so it starts at once.
+- `tuned_vcm` locked through both VCM sources one after the other, in one run of about 19 min. As the 27th run of
+  the list it could start only once about ten shorter runs had ended, some 11 min in by the model below, so it
+  ended last.
+
+A model of the list (8 workers taking the runs in order, with the times above and estimates for the corners not
+timed) gives 30.5 min against the 29.6 min of that run, and about 190 core-minutes of runs.
+
+The changes, none of which alters what a row measures:
+
+- The lock deck asks for KLU in place of the default sparse solver, so every lock of `tuned`, `tuned_vcm`, `wake`,
+  `power`, `powerdown`, `noise` and `thd` uses it. A lock starts from `uic`, with no operating point, and the digital
+  events set its time steps, so KLU takes 13% to 20% off a lock with the same points. The decks that start from an
+  operating point keep the default solver (see "Tried and left out").
+- `tuned_vcm` takes its VCM source from the row's conditions `vcm_ohm` and `vcm_farad`, so the rows
+  `vcm_source_corner` and `vcm_decoupled_corner` are two runs that go side by side. Each run writes the deck that
+  the bench wrote before for that source.
+- The two VCM source rows come first among the project's own rows, so their runs are the 18th and 19th of the list.
+
+With these changes the model gives 21.2 min, set by the wake-up record at ss_cold alone, and about 161
+core-minutes of runs (20 min on 8 cores).
+
+The figures that the runs printed, before and after:
+
+| Bench | Corner | Figures | Before | After |
+|---|---|---|---|---|
+| `wake` | ss_cold | first and last code, spread, lock, settle, clock edges, wake-up, tail error | 11, 11, 0, 10.14 us, 9.65 us, 0, 10.14 us, 0.653 mV | the same |
+| `tuned`, lock alone | ss_cold | code, lock, held ramps | 11, 10.16 us, -3.820 mV, 2.996 mV | 11, 10.16 us, -3.818 mV, 2.996 mV |
+| `tuned_vcm`, 200 ohm and 20 pF | ss_cold | code, held ramps, fc, fc with the bench's VCM | 11, -4.962 mV, 1.87 mV, 235.68 kHz, 236.11 kHz | 11, -5.007 mV, 1.887 mV, 235.68 kHz, 236.11 kHz |
+| `tuned_vcm`, 200 ohm and 10 nF | ss_cold | the same | 11, -5.672 mV, 1.137 mV, 236.91 kHz, 236.11 kHz | 11, -5.721 mV, 1.156 mV, 236.91 kHz, 236.11 kHz |
+| `thd` | ss_cold | code, output swing, THD | 11, 302.2 mVpp, -79.71 dB | 11, the same sine deck |
+| `power` | tt | code, analog, logic, total | 15, 0.7542 mW, 0.036 mW, 0.7902 mW | the same |
+| `noise` (at 85 C) | tt | code, output noise, input noise | 14, 273.8 uVrms, 27.34 uVrms | the same |
+
+The held ramps through the VCM sources moved by up to 0.05 mV, which is the numerical noise of that figure at
+reltol=1e-3. The 10 nF lock with the default solver and reltol=0.99e-3 in place of 1e-3 read -5.710 mV and
+1.149 mV, and with KLU at 0.99e-3 -5.712 mV and 1.149 mV (against -5.672 and 1.137 mV with the default solver, and
+-5.721 and 1.156 mV with KLU, at 1e-3), so a 1% change of a tolerance moves them as far as the solver does. Through
+the bench's 100 ohm the solver moved them by 2 uV. The codes, lock times and corners did not move.
+
+We ran `.ci/run` once on the changed tree (commit 7cb3937, in a work tree rather than a fresh clone). It took
+28 min 20 s, of which the macro's spec check took 1560 s, while other work held the load average near 10 on the 8
+cores. The wake-up record at ss_cold ran 1558 s and set the whole spec check, and the two runs of `tuned_vcm` ended 18 and 21 min in. The
+verdicts were those of the 20d1a46 run (SIGNOFF PASS for the core, SIGNOFF OPEN for the macro with the same open
+rows), and every figure in the Results table of the README came out the same, including the mismatch rows' 3 sigma
+spans. With nothing else on the machine the wake-up record at ss_cold takes about 21 min, so we expect about 25 min
+for `.ci/run`.
