@@ -10,7 +10,9 @@ import frontend  # noqa: E402
 import lock  # noqa: E402
 import logic_power  # noqa: E402
 import measure  # noqa: E402
+import noise  # noqa: E402
 import stability  # noqa: E402
+import tuned  # noqa: E402
 import tuned_vcm  # noqa: E402
 import wake  # noqa: E402
 
@@ -277,6 +279,12 @@ def test_lock_deck_feeds_vcm_as_given(corner):
     assert "Ccm" not in frontend.lock_deck(corner, [], ["tran 5n 1u uic"])
 
 
+def test_only_the_lock_deck_asks_for_klu(corner):
+    assert ".option reltol=1e-3 klu\n" in frontend.lock_deck(corner, [], ["tran 5n 1u uic"])
+    assert "klu" not in tuned.ac_deck(corner, 15).lower()
+    assert "klu" not in noise.noise_deck(corner, 15).lower()
+
+
 def test_pd_line_steps_at_each_edge():
     line = frontend.pd_line(1.2, [(1e-6, False), (3e-6, True)])
     assert line == "Vpdsrc pd_base 0 pwl(0 1.2 1e-06 1.2 1.001e-06 0.0 3e-06 0.0 3.001e-06 1.2)"
@@ -294,17 +302,16 @@ def test_a_negative_vcm_source_fails(ohm, farad):
         frontend.VcmSource(ohm, farad)
 
 
-def test_tuned_vcm_takes_both_worst_sources_unless_a_sweep_names_one():
-    worst = tuned_vcm.sources({})
-    assert [(v.ohm, v.farad) for v in worst.values()] == [(200.0, 20e-12), (200.0, 10e-9)]
-    assert list(worst) == ["", "decoupled_"]
-    swept = tuned_vcm.sources({"SIGNOFF_VCM_OHM": "1000.0", "SIGNOFF_VCM_FARAD": "2e-10"})
-    assert [(v.ohm, v.farad) for v in swept.values()] == [(1000.0, 2e-10)]
-    assert tuned_vcm.sources({"SIGNOFF_VCM_OHM": "500"})[""].farad == 0.0
+def test_tuned_vcm_takes_its_source_from_the_row():
+    vcm = tuned_vcm.source({"SIGNOFF_VCM_OHM": "200", "SIGNOFF_VCM_FARAD": "1e-08"})
+    assert (vcm.ohm, vcm.farad) == (200.0, 10e-9)
+    assert tuned_vcm.source({"SIGNOFF_VCM_OHM": "1000.0", "SIGNOFF_VCM_FARAD": "0"}).lines() == ["Rcm vcm_src vcm 1000"]
 
 
-@pytest.mark.parametrize("environ", [{"SIGNOFF_VCM_OHM": "1k"}, {"SIGNOFF_VCM_FARAD": ""},
-                                     {"SIGNOFF_VCM_OHM": "-100"}])
-def test_tuned_vcm_refuses_a_garbled_source(environ):
+@pytest.mark.parametrize("environ", [{}, {"SIGNOFF_VCM_OHM": "200"}, {"SIGNOFF_VCM_FARAD": "2e-11"},
+                                     {"SIGNOFF_VCM_OHM": "1k", "SIGNOFF_VCM_FARAD": "0"},
+                                     {"SIGNOFF_VCM_OHM": "200", "SIGNOFF_VCM_FARAD": ""},
+                                     {"SIGNOFF_VCM_OHM": "-100", "SIGNOFF_VCM_FARAD": "0"}])
+def test_tuned_vcm_refuses_a_missing_or_garbled_source(environ):
     with pytest.raises(frontend.BenchError):
-        tuned_vcm.sources(environ)
+        tuned_vcm.source(environ)
