@@ -163,3 +163,29 @@ VREF1 and gave the highest corner of the crossings, 262.09 kHz. The plan's claim
 holds for capacitance but not for charge once a plate leaves the supply range. A fix must keep the floating
 plates inside the rails, for example by setting them near VCM during the reset with a small switch on each
 plate net, and it goes with the drawn core. Nothing was changed here.
+
+The plates are now tied to VC through a transmission gate while their bit is off (see the tuning notes). On the
+single-ramp deck at ff_hot, extracted core, the held ramp moves 0.085 mV at code 9 and 0.001 mV at code 19
+between the window's end and the strobe, against 7.2 mV and 0.76 mV with floating plates.
+
+## Reruns with the present comparator
+
+The comparator now carries the larger latch, gain 12 and the output equalizer of the third mismatch attempt,
+and 15.2 pF on VREF1. We ran the two figures that had missed again, on the schematic comparator:
+
+- `comparator_kickback` at ff_highrc_hv_cold reads 0.029 mV (shift at code 9 +0.010 mV, at code 24 -0.029 mV),
+  against 0.729 mV before and 0.5 mV allowed (`signoff sim crossings/crossings.toml comparator_threshold`, commit bde9033).
+- `source_impedance` (commit bde9033, schematic core) at each corner's locked code of the extracted core (tt 12, ss_cold 8, ff_hot 19), with
+  `--at mcode=N`:
+
+| Corner, code | VREF1 0 ohm | VREF1 1 k | VREF2 0 ohm | VREF2 1 k | VCM 0 ohm | VCM 1 k |
+|---|---|---|---|---|---|---|
+| tt, 12 | +0.008% | +0.028% | +0.020% | +0.028% | **-0.82%** | **+1.42%** |
+| ss_cold, 8 | +0.008% | +0.024% | +0.016% | +0.024% | **-0.71%** | **+1.78%** |
+| ff_hot, 19 | 0 | +0.028% | +0.016% | +0.024% | **-0.61%** | **+1.02%** |
+
+VREF1 and VREF2 stay far inside 0.2%. VCM now moves the trip about three times more than before, so the deck's
+reset leaves VC further from VCM through 100 ohm than it did. We have not found why. The macro's own rows on
+VCM's allowed sources hold at ss_cold with the extracted core: 236.29 kHz through 200 ohm and 20 pF and
+237.73 kHz through 200 ohm and 10 nF, both at code 8, against 236.79 kHz through 100 ohm (`tuned_vcm` and `tuned`, commit bde9033). The
+remaining crossings were not run again with the extracted core.

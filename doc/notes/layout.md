@@ -10,7 +10,7 @@ comparator's offset search at three corners.
 ![Drawn core](../layout_core.png)
 
 The plot is `scripts/plot_layout.py` run on build/gds/core.gds (the kit's layer colours, device texts hidden).
-The core measures 296 um by 755 um. The bank array is the upper part, the transistor rows are below it.
+The core measures 368 um by 836 um. The bank array is the upper part, the transistor rows are below it.
 
 ## Bank array
 
