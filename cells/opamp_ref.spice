@@ -8,10 +8,10 @@ XMND2 PDI PDB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 
 * INPUT STAGE
 XM5 TAIL PBIAS VDD VDD sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u            $ 2 units, 10 uA
-XM1 N1 INN TAIL VDD sg13_lv_pmos w=64u l=2u ng=16 as=21.76p ad=21.76p ps=138.9u pd=138.9u      $ 128 um2, 0.27 mV pair sigma
-XM2 N2 INP TAIL VDD sg13_lv_pmos w=64u l=2u ng=16 as=21.76p ad=21.76p ps=138.9u pd=138.9u
-XM3 N1 N1 VSS VSS sg13_lv_nmos w=12u l=12u ng=2 as=4.08p ad=4.08p ps=25.36u pd=25.36u          $ 144 um2; at 16 um2 the mirror set two thirds of the offset
-XM4 N2 N1 VSS VSS sg13_lv_nmos w=12u l=12u ng=2 as=4.08p ad=4.08p ps=25.36u pd=25.36u
+XM1 N1 INN TAIL VDD sg13_lv_pmos w=128u l=2u ng=16 as=43.52p ad=43.52p ps=266.9u pd=266.9u    $ 256 um2; at 128 um2 the pair drew 0.1% of ramp current sigma
+XM2 N2 INP TAIL VDD sg13_lv_pmos w=128u l=2u ng=16 as=43.52p ad=43.52p ps=266.9u pd=266.9u
+XM3 N1 N1 VSS VSS sg13_lv_nmos w=17u l=17u ng=2 as=5.78p ad=5.78p ps=35.36u pd=35.36u          $ 289 um2, same W/L as before so M6 stays matched; at 144 um2 it drew 0.11%
+XM4 N2 N1 VSS VSS sg13_lv_nmos w=17u l=17u ng=2 as=5.78p ad=5.78p ps=35.36u pd=35.36u
 
 * OUTPUT STAGE
 XM6 OUT N2 VSS VSS sg13_lv_nmos w=19u l=4u ng=4 as=6.46p ad=6.46p ps=40.72u pd=40.72u          $ short for a small load on N2; W set for near-zero systematic offset over corners
@@ -19,7 +19,7 @@ XM7 OUT PBIAS VDD VDD sg13_lv_pmos w=8u l=1u ng=4 as=2.72p ad=2.72p ps=18.72u pd
 
 * COMPENSATION
 XRZ N2 NZ VSS rppd w=0.5u l=9.3u b=0 m=1           $ 5 k, about 1/gm of M6
-XCC NZ OUT cap_cmim w=52u l=52u                    $ 4.1 pF, for the slower mirror pole
+XCC NZ OUT cap_cmim w=70u l=70u                    $ 7.4 pF, for the slower mirror pole of the 289 um2 mirror
 
 * POWER-DOWN CLAMPS
 XMS1 N1 PDI VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
