@@ -80,6 +80,17 @@ margin, so M6 keeps L = 4 um and its width was set to 19 um, which leaves a syst
 reference loop's phase margin is now 68.3 degrees at tt and 64.1 degrees at ff_hot (`stability`), and the
 ramp current's sigma 0.17% to 0.18%.
 
+With the core drawn again (the transmission-gate tie, M1 moved and the quiet nets), the extracted netlist lists its
+devices in another order, so the fixed seeds drew other values. `ramp_current_mismatch` then read 3 sigma -0.61
+to +0.75% (sigma 0.226%, mean +0.07%) against 0.71% (20 samples at ss_cold, commit bde9033). Keeping the draws on
+one group at a time in copies of the same 20 decks (the kit's `mm_ok=0` on every other device) gave 0.099% for
+the pair, 0.111% for the mirror and 0.006% for everything else. We doubled both areas, the pair to 128 um by
+2 um and the mirror to 17 um by 17 um (same W/L, so M6 stays matched), and raised Cc from 4.1 to 7.4 pF for
+the slower mirror pole. The reference loop's phase margin at ff_hot went from 58.6 to 59.2 degrees (`stability`)
+and the systematic error to +0.10%, +0.15% and +0.04% at tt, ss_cold and ff_hot (`reference`, schematic). The
+row now reads -0.20 to +0.52% (sigma 0.119%), and the comparator's offset row -1.45 to +1.48 mV, with the same
+draws (commit of the opamp_ref change, extracted core).
+
 ### Rn against R1
 
 Rn was one string of four segments, 0.37% sigma on its own, about twice the 0.2% budget for the ratio. It is
