@@ -89,7 +89,7 @@ the pair, 0.111% for the mirror and 0.006% for everything else. We doubled both 
 the slower mirror pole. The reference loop's phase margin at ff_hot went from 58.6 to 59.2 degrees (`stability`)
 and the systematic error to +0.10%, +0.15% and +0.04% at tt, ss_cold and ff_hot (`reference`, schematic). The
 row now reads -0.20 to +0.52% (sigma 0.119%), and the comparator's offset row -1.45 to +1.48 mV, with the same
-draws (commit of the opamp_ref change, extracted core).
+draws (commit b34d447, extracted core).
 
 ### Rn against R1
 
