@@ -101,8 +101,9 @@ covers each case. Where that run is not built yet, or runs at typical only so fa
        real lock by two codes unseen.
      - serious
      - The lock and the AC of ``tuned`` run with the extracted core inside the macro at every corner.
-     - ``tuned`` with the extracted core. At ff_hot the corner is 273.9 kHz, outside the band, and stands in the
-       pending list (see D3).
+     - ``tuned`` with the extracted core at every corner. The first drawing put ff_hot at 273.9 kHz; with the
+       ramp errors of the drawing fixed and the allowance and pre-distortion set again, the corners are inside
+       the band (Results in the README, tuning notes).
    * - C2
      - A half-bridge fed from VDD puts VIN at VDD/2, so at 1.08 V the output sits on the rail.
      - serious
@@ -127,19 +128,22 @@ covers each case. Where that run is not built yet, or runs at typical only so fa
      - serious
      - Every master switch at the array's centre with its plate net on the top metals, and each switched track
        laid over a VC strip sized from the extraction, so a plate's coupling counts while its bit is on and
-       nowhere while it is off.
+       nowhere while it is off. An off plate is tied to VC by a transmission gate beside its switch, so it no
+       longer follows the ramp below ground, and the strips were sized again for it. Bit 2's strip cannot grow
+       further beside the slave plates, and its master weight stays 4.2 fF light.
      - ``core_tracking`` over codes 0, 9, 15, 16, 24 and 31, including the carry from 15 to 16, on the extracted
        core at every corner.
    * - D3
      - Magic writes wiring as plain capacitors, which stay put at the cap corners while the MIM moves by 10%.
      - moderate
-     - The drawn VC carries about 0.87 pF of wiring and the master's allowance came to 24.8 sub-units, far above
-       the 200 fF that the budget assumed, so the error is about ±1.5% at the cap corners, not ±0.46%. Signing
-       off the project's own extracted netlist with the wiring as the kit's ``cparasitic`` was tried, and the
-       sign-off command refused both that device and a capacitor whose value scales with the kit's
-       ``cap_cpara``. Less wiring on VC is the fix still to be drawn.
-     - ``tuned`` with the extracted core: 236.1 kHz at ss_cold and 273.9 kHz at ff_hot (code 11 and 20, against 9
-       and 23 on the schematic). ff_hot is outside the band and stands in the pending list.
+     - The drawn VC carries about 0.9 pF of wiring. Signing off the project's own extracted netlist with the
+       wiring as the kit's ``cparasitic`` was tried, and the sign-off command refused both that device and a
+       capacitor whose value scales with the kit's ``cap_cpara`` (pending row ``d3_own_extraction``). Scaling
+       Magic's capacitors by the cap corner in a copy of the netlist moved the crossings by -0.6 codes at
+       ss_cold and +0.9 at ff_hot, so the error is carried: the allowance and the filter's pre-distortion were
+       set together for the extracted core's own corners.
+     - ``tuned`` with the extracted core at every corner, inside 235 to 265 kHz (README Results). The
+       single-ramp runs of the tuning notes hold the scaled-wiring comparison.
    * - D4
      - A model fed only the comparator offset and the bank ratio sees a third less mismatch than the circuit,
        and no deck of the core holds Rn against R1.
