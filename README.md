@@ -81,16 +81,15 @@ one code, to 242.9 kHz.
 
 Through the worst allowed sources (200 ohm with 20 pF, and 200 ohm with 10 nF) the corner at ss_cold is 250.07 kHz
 and 251.63 kHz at code 9, against 250.62 kHz through 100 ohm (`tuned_vcm`, schematic, commit d76725c). With the
-extracted core it is 235.68 kHz and 236.91 kHz at code 11, against 236.11 kHz through 100 ohm (`tuned_vcm` and
-`tuned`, `.ci/run` of commit 20d1a46), which leaves little margin because the extracted core's ss_cold corner
-itself sits low (see Results). Without a
+extracted core it is 236.29 kHz and 237.73 kHz at code 8, against 236.79 kHz through 100 ohm (`tuned_vcm` and
+`tuned`, the `.ci/run` of commit abfef05), which leaves little margin because the extracted core's ss_cold corner itself sits low (see Results). Without a
 capacitor, the corner at ss_cold falls by 0.58 kHz (0.23%) per 100 ohm of VCM source from 0 to 500 ohm, at an
 unchanged code. Through 1 kohm the reset no longer settles, and ss_cold locks two codes high at 231.6 kHz, outside
 the band. The design note "VCM as a load" lists every run.
 
 The core decouples VREF1 with 15.2 pF of MIM, so the comparator's kickback barely reaches its source. Between
-0 ohm and 1 kohm of VREF1 source the lock moved by 0.04% at tt and ss_cold and 0.18% at ff_hot (`source_impedance`,
-schematic, commit 5756e57, with the comparator of that commit). VREF1 should still be driven through 100 ohm at
+0 ohm and 1 kohm of VREF1 source the trip moved by 0.03% at most at every corner (`source_impedance`, schematic
+core, commit bde9033). VREF1 should still be driven through 100 ohm at
 most, as every bench does.
 
 PD is the logic's only reset. It must be held high while VDD rises and until VDD is valid, then released to
@@ -98,34 +97,33 @@ start a wake-up. Flops powered up with PD low start in arbitrary states and may 
 
 ## Results
 
-The figures below are from `.ci/run` on a fresh clone of commit 20d1a46, whose `signoff run` ended in SIGNOFF
-OPEN for `signoff/daybreak.toml` and SIGNOFF PASS for `signoff/core.toml`, and which took 33 minutes on 8 cores.
-The Source column says which netlist made each figure: "extracted" means the whole macro with the extracted core
-inside and every other block as schematic, "schematic" a block bench that holds no drawn block. A blank cell is a
-corner at which that row is not judged. They are not a sign-off.
+The figures below are from the `.ci/run` of commit abfef05, whose `signoff run` ended in SIGNOFF OPEN for `signoff/daybreak.toml` and
+SIGNOFF PASS for `signoff/core.toml`, and which took 27 min 19 s on 8 cores. "Extracted" means the whole
+macro with the extracted core inside and every other block as schematic, "schematic" a block bench that holds no
+drawn block. A blank cell is a corner at which that row is not judged. They are not a sign-off.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|
-| Tuned -3 dB corner | 235 to 265 kHz | 253.71 kHz (code 15) | 236.11 kHz (code 11) | **273.93 kHz (code 20)** | `tuned` | extracted |
-| Passband gain at 10 kHz | 19.5 to 20.5 dB | 19.97 dB | | | `tuned` | extracted |
-| Held ramp against VREF1 at the locked code | -1 mV at most | -1.31 mV | | | `tuned` | extracted |
-| Held ramp against VREF1 at the code above | 1 mV at least | +3.62 mV | | | `tuned` | extracted |
-| Tuned corner, VCM through 200 ohm and 20 pF | 235 to 265 kHz | | 235.68 kHz | | `tuned_vcm` | extracted |
-| Tuned corner, VCM through 200 ohm and 10 nF | 235 to 265 kHz | | 236.91 kHz | | `tuned_vcm` | extracted |
-| Wake-up to locked and settled within 1% | 25 us | 12.03 us | 10.14 us | 7.41 us | `wake` | extracted |
+| Tuned -3 dB corner | 235 to 265 kHz | 252.11 kHz (code 12) | 236.79 kHz (code 8) | 263.30 kHz (code 18) | `tuned` | extracted |
+| Passband gain at 10 kHz | 19.5 to 20.5 dB | 20.02 dB | | | `tuned` | extracted |
+| Held ramp against VREF1 at the locked code | -1 mV at most | -2.67 mV | | | `tuned` | extracted |
+| Held ramp against VREF1 at the code above | 1 mV at least | +2.31 mV | | | `tuned` | extracted |
+| Tuned corner, VCM through 200 ohm and 20 pF | 235 to 265 kHz | | 236.29 kHz | | `tuned_vcm` | extracted |
+| Tuned corner, VCM through 200 ohm and 10 nF | 235 to 265 kHz | | 237.73 kHz | | `tuned_vcm` | extracted |
+| Wake-up to locked and settled within 1% | 25 us | 12.05 us | 11.15 us | 8.09 us | `wake` | extracted |
 | Code after a PD pulse and a tune cut short, against the first lock | 0 codes | 0 | 0 | 0 | `wake` | extracted |
 | Clock edges reaching the logic while PD is high | 0 edges | 0 | 0 | 0 | `wake` | extracted |
-| Power-down current, analog and logic leakage | 2 uA | | | 1.02 uA | `powerdown` | extracted |
+| Power-down current, analog and logic leakage | 2 uA | | | 1.08 uA | `powerdown` | extracted |
 | Locked power | 1.2 mW | 0.790 mW | | | `power` | extracted |
-| Input-referred noise, 1 kHz to 250 kHz, at 85 C (estimate from .noise) | 40 uVrms | 27.3 uVrms | | | `noise` | extracted |
-| THD at 300 mVpp output, 20 kHz | -50 dB | | -79.7 dB | | `thd` | extracted |
-| Filter phase margin, worst loop, codes 0 and 31 | 55 deg | 73.6 deg | 77.1 deg | 71.7 deg | `stability` | extracted |
-| Reference loop phase margin | 55 deg | 63.1 deg | 66.6 deg | 58.6 deg | `stability` | extracted |
+| Input-referred noise, 1 kHz to 250 kHz, at 85 C (estimate from .noise) | 40 uVrms | 27.5 uVrms | | | `noise` | extracted |
+| THD at 300 mVpp output, 20 kHz | -50 dB | | -80.3 dB | | `thd` | extracted |
+| Filter phase margin, worst loop, codes 0 and 31 | 55 deg | 73.5 deg | 77.0 deg | 71.6 deg | `stability` | extracted |
+| Reference loop phase margin | 55 deg | 63.5 deg | 66.9 deg | 59.2 deg | `stability` | extracted |
 | Bias start-up | 3 us | 0.25 us | 0.41 us | 0.17 us | `startup` | schematic |
-| Ramp current against VREF2/Rn | 0.2% | +0.038% | +0.100% | -0.038% | `reference` | schematic |
-| VC residual after one clock of reset, code 31 | 0.5 mV | 0.0000 mV | 0.058 mV | 0.0006 mV | `reference` | schematic |
-| Master against slave bank, spread over codes | 0.3% | 0.071% | 0.065% | 0.128% | `bank_match` | schematic |
-| Comparator trip shift, VC floating against stiff | 0.5 mV | 0.093 mV | 0.039 mV | 0.298 mV | `comparator_threshold` | schematic |
+| Ramp current against VREF2/Rn | 0.2% | +0.098% | +0.152% | +0.035% | `reference` | schematic |
+| VC residual after one clock of reset, code 31 | 0.5 mV | 0.009 mV | 0.066 mV | 0.054 mV | `reference` | schematic |
+| Master against slave bank, spread over codes | 0.3% | **1.13%** | **0.87%** | **1.42%** | `bank_match` | schematic |
+| Comparator trip shift, VC floating against stiff | 0.5 mV | 0.074 mV | 0.059 mV | 0.270 mV | `comparator_threshold` | schematic |
 | Slave bit switch Ron times C, worst bit | 2 ns | 0.77 ns | 1.85 ns | 0.54 ns | `switch_rc` | schematic |
 | Outputs unknown after reset (Icarus) | 0 | 0 | | | `logicreset` | RTL |
 
@@ -133,34 +131,23 @@ The mismatch rows run 20 fixed-seed samples at ss_cold and judge 3 sigma about t
 
 | Row | Bound | 3 sigma range | Bench | Source |
 |---|---|---|---|---|
-| Comparator offset with its preamplifier | 1.5 mV | **-4.33 to +3.09 mV** | `core_mismatch` | extracted core |
-| Ramp current against VREF2/Rn | 0.71% | -0.38 to +0.60% | `core_mismatch` | extracted core |
-| Master against slave, code 0 (mean over codes removed) | 0.45% | **-0.66 to -0.54%** | `core_mismatch` | extracted core |
-| Master against slave, codes 9 to 31, worst | 0.45% | -0.26 to +0.32% | `core_mismatch` | extracted core |
+| Comparator offset with its preamplifier | 1.5 mV | -1.45 to +1.48 mV | `core_mismatch` | extracted core |
+| Ramp current against VREF2/Rn | 0.71% | -0.20 to +0.52% | `core_mismatch` | extracted core |
+| Master against slave, codes 0 to 31, worst (mean over codes removed) | 0.45% | -0.23 to +0.22% | `core_mismatch` | extracted core |
 | Rn against int1's R1 lines | 0.6% | -0.51 to +0.49% | `resistor_mismatch` | schematic |
 
 The drawn core alone (`signoff run signoff/core.toml` in the same run) has zero DRC errors in the kit's deck, an
-LVS match, and `core_tracking` (the master against int1's slave bank over codes 0, 9, 15, 16, 24 and 31, mean
-removed) of 0.157% at tt, 0.159% at ss_cold and 0.188% at ff_hot, against 0.5%. The extracted comparator's own offset is +0.155, +0.130 and +0.209 mV
-(`comparator_offset`), against 0.5 mV. The core covers 223,041 um2, and VC carries 0.87 pF of wiring.
+LVS match, `core_tracking` (the master against int1's slave bank over codes 0, 9, 15, 16, 24 and 31, mean
+removed) within 0.5% at every corner, and the extracted comparator's own offset within 0.5 mV. The core's
+bounding box is 368 um by 836 um.
 
-Three rows are missed and stand in `signoff/pending`: the tuned corner at ff_hot, the comparator's mismatch
-offset, and the master against the slave at code 0 in the operating state. The tuned corner spreads from 236 to
-274 kHz over the corners with the extracted core, against 251 to 257 kHz on the schematic. About 18 of the
-master's 24.8 sub-units of VC allowance are extracted wiring, which stays put while the MIM moves by 10% at the cap
-corners, and that explains only part of the spread. The design notes "Lock with the extracted core" and "Corner
-spread with the extracted core" give the runs.
-
-The `segments` bench repeats the ladder's AC with every resistor line as one rppd in place of its segments. At
-commit 8e4c572 that moved the corner by +1.2% at tt (257.11 kHz against 254.08 kHz, schematic), which is why the
-lines are netlisted as they will be drawn. No row uses the bench, so `signoff run` does not run it.
-
-`make crossings` ran the tuned lock and the block benches at twelve crossings of process, passives, supply and
-temperature on the schematic (commit 9332609): every tuned corner lay between 249.9 and 262.1 kHz, and the
-comparator's kickback missed at one crossing (doc/notes/crossings.md). It has not been run with the extracted core.
-
-The filter's DC offset, the mismatch run of the model, the real-number model and its agreement with the
-transistors, and the logic's flow are not built yet, so none of their figures exists.
+One row that was met before is missed and stands in `signoff/pending`: the master against the slave bank on the
+schematic (`bank_match`). The master's off plates are now tied to VC by a transmission gate, whose junctions
+load each switched plate while its bit is off. The drawn VC strips make that up in the extracted core, but the
+schematic has nothing in their place. The planted bank fault, which aims at that row, is pending with it. The
+rest of the list is the next issue's work (the model and its rows, the logic's bench and flow, the datasheet
+and their faults) and the `tool:` row on the extracted wiring (design review D3). The design notes "Tuning loop",
+"Drawn core" and "Mismatch decks" give the runs behind these figures.
 
 ## Getting started
 

@@ -194,3 +194,6 @@ verdicts were those of the 20d1a46 run (SIGNOFF PASS for the core, SIGNOFF OPEN 
 rows), and every figure in the Results table of the README came out the same, including the mismatch rows' 3 sigma
 spans. With nothing else on the machine the wake-up record at ss_cold takes about 21 min, so we expect about 25 min
 for `.ci/run`.
+
+With the transmission-gate tie, the third comparator and the larger `opamp_ref`, `.ci/run` on a fresh clone of
+commit abfef05 took 27 min 19 s on 8 cores with nothing else running, within the 30 minutes CI allows.

@@ -111,8 +111,8 @@ With the extracted core, `bank_ratio_mismatch_0` read -0.60% (3 sigma -0.66 to -
 steadily to +0.29% at code 31, while `core_track` held the same spread to 0.16%. The deck drove VC and O1 at
 once, so the couplings between the master's switched plates and O1 fell out of the master's figure, and the
 master's bits read 44 fF light in all. It now drives one bank at a time with the other's plates held, as
-`core_track` does and as each bank is used. The nominal at ss_cold then reads -0.16% at code 0 and +0.16% at
-code 31 (`core_mismatch --samples 0`, extracted core, commit of the transmission-gate tie).
+`core_track` does and as each bank is used. Over 20 samples at ss_cold every code then reads within -0.23 to +0.22% at 3 sigma
+(the `.ci/run` of commit abfef05, extracted core).
 
 The master tracks the slave to 0.02% sigma or better at every code, far inside 0.15%. The plain ratio runs
 from 0.964 at code 0 to 0.984 at code 31 at ss_cold, because the master's fixed part is 1.5 sub-units short of

@@ -129,5 +129,8 @@ way at ss_cold or ff_hot stays inside the band too.
 
 These are `tuned` runs of commit 8e54a73 (extracted core). At ff_hot the comparator
 tripped with the held ramp 1.0 mV above VREF1, where it had not tripped at +1.57 mV with the allowance at 17.26
-(code 18, 263.61 kHz), so in the lock its threshold sits about 1 mV above its static offset there.
+(code 18, 263.61 kHz), so in the lock its threshold sits about 1 mV above its static offset there. The third mismatch attempt's
+comparator, whose outputs are equalized while the ramp runs, removed that lag. With it and the larger
+`opamp_ref`, the `.ci/run` of commit abfef05 read codes 12, 8 and 18 and 252.11, 236.79 and 263.30 kHz, with the typical held ramp at
+-2.67 mV and +2.31 mV.
 
