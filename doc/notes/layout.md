@@ -325,3 +325,12 @@ layouts with known violations and clean cases, and runs the script on build/gds/
 
 `tests/faults/stub_left_out.patch` leaves out the TopMetal1 stub of the switched master units in the outer
 columns, so seven of them float. LVS catches it (`[[fault]]` in signoff/core.toml).
+
+## Schematic bank flatness since the plate ties
+
+Tying the master's off plates to VC put each tie gate's drain junctions and gate overlap on its switched plate
+while the bit is off, up to 37 fF on bit 4. In the drawing the VC strips were sized again to make that up, and
+`core_tracking` on the extracted core reads 0.20% to 0.38% against 0.5%. The schematic master has no strips, so
+`bank_match` reads 0.87% to 1.42% against 0.3% (`.ci/run` of commit abfef05, schematic), and the row and its
+planted fault stand in the pending list. The fix still to be made is an estimate of the strips' coupling in the
+schematic master that the drawing and LVS can both carry.
