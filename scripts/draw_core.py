@@ -35,7 +35,7 @@ SPINE_PITCH = 10.0           # TopMetal2, 2 um wide
 TRACK_PITCH_TM1 = 14.0
 TRACK_CLEAR = 2.68           # first switched track above the plates, its VC strip 1.4 um clear of them
 # height of the VC strip under each bit's switched track, from the extraction (tracking at tt)
-SHIELD = {"0": 3.84, "1": 2.14, "2": 5.75, "3": 4.03, "4": 4.38}
+SHIELD = {"0": 0.82, "1": 1.64, "2": 4.94, "3": 2.72, "4": 2.96}
 
 # TRANSISTOR ROWS
 ROW_WIDTH = 170.0
@@ -176,6 +176,8 @@ def draw_array(canvas, devices, x0, y0):
     for dev in devices:
         if dev.model != "cap_cmim" or not dev.name.startswith(("XMAST/", "XB1/")):
             continue
+        if re.match(r"XMAST/XCJ\d$", dev.name):
+            continue      # a bit's junction make-up, drawn on its track
         bank = "master" if dev.name.startswith("XMAST/") else "slave"
         match = re.match(r".*/XC(\d)U\d+$", dev.name)
         kind = ("M" if bank == "master" else "P") + match.group(1) if match else (
@@ -354,6 +356,19 @@ def draw_array(canvas, devices, x0, y0):
             canvas.box("m5", link - 0.4, y + 0.6, lo - 1.9, y + 1.4)
             canvas.stack(link, y + 1.0, 3, 5)
             lower.setdefault(("VC", "left"), {})[y + 1.0] = (link, 0.4)
+
+    # JUNCTION MAKE-UP: each bit's small MIM on its track in the middle channel, in the row nearest the switches,
+    # beside its own spine on the side where the track runs on; its Metal5 plate is VC and joins the strip and the spine's shield
+    for net in bits:
+        dev = next(d for d in devices if d.name == "XMAST/XCJ" + net[-1])
+        side = dev.um("w")
+        row = min((r for r, n in switched if n == net), key=lambda r: (abs(r - 6), r))
+        y = tm1_y(row, order[row].index(net)) + 1.0
+        lo, hi = switched[row, net]
+        toward = 1.0 if hi - spine_x[net] > spine_x[net] - lo else -1.0
+        x = spine_x[net] + toward * (side / 2 + 2.2)
+        corner = lambda v: round((v - side / 2) / 0.005) * 0.005
+        canvas.pcell("cmim", {"w": f"{side:.3f}u", "l": f"{side:.3f}u"}, corner(x), corner(y))
 
     # MASTER SWITCHES under their spines, in the middle channel
     island_y = tm1_y(6, len(order[6]) - 1) + 2.0 + 3.0

@@ -39,6 +39,9 @@ def side_for(capacitance_ff):
 MIN_SIDE_UM = 1.14           # the kit's narrowest cap_cmim
 MIN_TRIM_FF = 1.5 * MIN_SIDE_UM**2 + 0.16 * MIN_SIDE_UM
 UNIT_FF = 60.9
+# junctions and gate overlap that an off master bit's switch and tie put on its plate, per um of their summed
+# widths: 1.26 fF at tt, about 1.04 at ss_cold and 1.42 at ff_hot (one-bit runs of the schematic bank)
+PLATE_JUNCTION_FF_PER_UM = 1.26
 
 
 def inverters(lines, bit, drive_n, drive_p):
@@ -111,6 +114,12 @@ def master_bank(parasitic_units):
                          "settles the plate within the reset and the gap at ss_cold"))
         lines.append(mos(f"XMV{bit}P", f"M{bit}", f"BP{bit}", "VC", "VDD", "pmos", 2 * tie, 0.13, 1,
                          "carries the tie near VCM, where the NMOS is weakest"))
+        # While the bit is off its plate follows VC, so the switch's and the tie's junctions on it load VC and
+        # the bit weighs that much less than its slave. A MIM beside the units gives the weight back.
+        junction_ff = PLATE_JUNCTION_FF_PER_UM * (width + 3 * tie)
+        side = round(side_for(junction_ff) / 0.005) * 0.005
+        lines.append(f"XCJ{bit} M{bit} VC cap_cmim w={side:.3f}u l={side:.3f}u  ; makes up the {junction_ff:.1f} fF "
+                     "that the switch and tie put on the plate")
         # VC on the bottom plate, so the switched plate's parasitics stay off VC while the bit is off
         for i in range(LSB_UNITS * scale):
             lines.append(unit(f"XC{bit}U{i}", f"M{bit}", "VC"))
@@ -121,12 +130,14 @@ def master_bank(parasitic_units):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--parasitic-units", type=float, default=17.52,
+    parser.add_argument("--parasitic-units", type=float, default=17.13,
                         help="VC parasitic outside the bank, in sub-units, taken from typical locks of the "
                              "extracted core. The slow and fast corners' crossings lie 4.4 codes below the "
                              "typical one and 6.3 above, so their fractions of a code differ from it by 0.43 and "
                              "0.31. This value puts the code edge between the slow and fast crossings and "
-                             "leaves the typical held ramp about 2 mV clear of VREF1 on both sides. The "
+                             "leaves the typical held ramp about 2 mV clear of VREF1 on both sides (17.52 then). "
+                             "The bits' junction make-up MIMs let the VC strips narrow, which took 0.39 "
+                             "sub-units off VC at code 0 in the extraction, so the value is 0.39 less. The "
                              "schematic alone wanted 6.41")
     parser.add_argument("--out", default=str(Path(__file__).resolve().parent.parent / "cells"))
     args = parser.parse_args()
