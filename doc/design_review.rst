@@ -129,8 +129,9 @@ covers each case. Where that run is not built yet, or runs at typical only so fa
      - Every master switch at the array's centre with its plate net on the top metals, and each switched track
        laid over a VC strip sized from the extraction, so a plate's coupling counts while its bit is on and
        nowhere while it is off. An off plate is tied to VC by a transmission gate beside its switch, so it no
-       longer follows the ramp below ground, and the strips were sized again for it. Bit 2's strip cannot grow
-       further beside the slave plates, and its master weight stays 4.2 fF light.
+       longer follows the ramp below ground. The switch's and the tie's junctions on each plate are made up by a
+       small MIM from the plate to VC (``XCJ0`` to ``XCJ4``), so the schematic master holds ``bank_match`` too,
+       and the strips were narrowed to make up only the wiring.
      - ``core_tracking`` over codes 0, 9, 15, 16, 24 and 31, including the carry from 15 to 16, on the extracted
        core at every corner.
    * - D3

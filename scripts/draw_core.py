@@ -34,8 +34,10 @@ ISLAND_HEIGHT = 27.0
 SPINE_PITCH = 10.0           # TopMetal2, 2 um wide
 TRACK_PITCH_TM1 = 14.0
 TRACK_CLEAR = 2.68           # first switched track above the plates, its VC strip 1.4 um clear of them
-# height of the VC strip under each bit's switched track, from the extraction (tracking at tt)
-SHIELD = {"0": 0.82, "1": 1.64, "2": 4.94, "3": 2.72, "4": 2.96}
+# height of the VC strip under each bit's switched track, from the extraction: each bit's master weight first
+# made equal to its slave's at tt, then all strips widened together until core_track read alike at ss_cold
+# and ff_hot
+SHIELD = {"0": 0.98, "1": 1.85, "2": 5.0, "3": 3.05, "4": 3.26}
 
 # TRANSISTOR ROWS
 ROW_WIDTH = 170.0

@@ -130,15 +130,16 @@ def master_bank(parasitic_units):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--parasitic-units", type=float, default=17.13,
+    parser.add_argument("--parasitic-units", type=float, default=17.35,
                         help="VC parasitic outside the bank, in sub-units, taken from typical locks of the "
                              "extracted core. The slow and fast corners' crossings lie 4.4 codes below the "
                              "typical one and 6.3 above, so their fractions of a code differ from it by 0.43 and "
                              "0.31. This value puts the code edge between the slow and fast crossings and "
                              "leaves the typical held ramp about 2 mV clear of VREF1 on both sides (17.52 then). "
-                             "The bits' junction make-up MIMs let the VC strips narrow, which took 0.39 "
-                             "sub-units off VC at code 0 in the extraction, so the value is 0.39 less. The "
-                             "schematic alone wanted 6.41")
+                             "The bits' junction make-up MIMs let the VC strips narrow, and the strips were then "
+                             "sized for equal tracking at ss_cold and ff_hot; the value is taken again so that "
+                             "the master's mean difference from the slave in the extracted core_track at tt "
+                             "stays as it was (-81.7 fF against -81.9). The schematic alone wanted 6.41")
     parser.add_argument("--out", default=str(Path(__file__).resolve().parent.parent / "cells"))
     args = parser.parse_args()
     out = Path(args.out)

@@ -63,11 +63,14 @@ Plates are connected as the netlists say (top plate first):
 
 The VC strips are sized from the extraction (`SHIELD` in the script). A switched plate adds to VC whatever it
 couples to VC while its bit is on, and adds what it couples to anything else while its bit is off, so a bit's
-weight gains the first and loses the second. A slave bit gains its plate's coupling to O1. Each bit's strip is
-as tall as makes its master weight equal its slave weight in the extracted netlist, measured one bit at a time
-at tt. The strips must be sized again after any change to the array. The first switched track lies 2.68 um above
-the plates, so its strip stands at least 1.4 um clear of the slave plates beside it (0.2 um for bit 2's 5.75 um
-strip in rows 6 and 7, which can grow no further, so bit 2's master weight stays 4.2 fF light).
+weight gains the first and loses the second. A slave bit gains its plate's coupling to O1. The junctions of the
+master switch and of the tie gate on each plate are made up by a small MIM of their own (`XCJ0` to `XCJ4`,
+see "Bank flatness on the schematic" below), drawn on the bit's track in the middle channel beside its spine, so
+the strips make up only the wiring. Each bit's strip was first made as tall as makes its master weight equal its
+slave weight in the extracted netlist, measured one bit at a time at tt; then all five were widened together
+until `core_track` read alike at ss_cold and ff_hot. The strips must be sized again after any change to the
+array. The first switched track lies 2.68 um above the plates, so its strip stands at least 1.4 um clear of the
+slave plates beside it (0.57 um for bit 2's 5.0 um strip in rows 6 and 7).
 
 ## Transistor rows
 
@@ -326,11 +329,24 @@ layouts with known violations and clean cases, and runs the script on build/gds/
 `tests/faults/stub_left_out.patch` leaves out the TopMetal1 stub of the switched master units in the outer
 columns, so seven of them float. LVS catches it (`[[fault]]` in signoff/core.toml).
 
-## Schematic bank flatness since the plate ties
+## Bank flatness on the schematic
 
-Tying the master's off plates to VC put each tie gate's drain junctions and gate overlap on its switched plate
-while the bit is off, up to 37 fF on bit 4. In the drawing the VC strips were sized again to make that up, and
-`core_tracking` on the extracted core reads 0.20% to 0.38% against 0.5%. The schematic master has no strips, so
-`bank_match` reads 0.87% to 1.42% against 0.3% (`.ci/run` of commit abfef05, schematic), and the row and its
-planted fault stand in the pending list. The fix still to be made is an estimate of the strips' coupling in the
-schematic master that the drawing and LVS can both carry.
+Failure: tying the master's off plates to VC (see the tuning notes) put each tie gate's drain junctions and gate
+overlap on its switched plate, and the plate's junctions load VC while the bit is off. Each master bit then
+weighed 1.26 fF per um of switch and tie width less than its slave at tt (4.9 fF on bits 0 and 1, 32.2 fF on
+bit 4; one-bit runs of the schematic bank), and `bank_match` read 1.13%, 0.87% and 1.42% at tt, ss_cold and
+ff_hot against 0.3% (`.ci/run` of commit abfef05, schematic). In the drawing only the VC strips, sized again,
+made that up.
+
+Fix: each master bit has a MIM from its plate to VC (`XCJ0` to `XCJ4` in `gen_banks.py`) of 1.26 fF per um of
+the summed widths, 4.9 to 32.8 fF, the smallest 1.755 um square against the kit's 1.14 um. It counts while its
+bit is on and is shorted while it is off, which is how the junctions count the other way round. The drawing
+places each on its bit's TopMetal1 track in the middle channel, its Metal5 plate joined to the strip and to the
+spine's shield, and the strips narrowed to make up only the wiring (0.98 to 5.0 um). `signoff sim
+signoff/daybreak.toml bank_match` on commit 7c0f5d1 reads 0.010%, 0.270% and 0.282% at tt, ss_cold and ff_hot
+(schematic). What is left at ss_cold and ff_hot is the junction's own spread (about 1.04 and 1.42 fF/um) against
+the MIM, which moves the other way with the cap corner; a MIM cannot follow it, and the row is met with 0.02% to
+spare. On the extracted core, `signoff sim signoff/core.toml core_track` reads 0.135%, 0.197% and 0.211% (it read
+0.278%, 0.201% and 0.383% before). The master bit fault (bit 3 one unit short) reads 1.215%, 0.954% and 1.506%.
+The allowance was taken again (17.35 sub-units) so that the master's mean difference from the slave at tt stays
+as it was in the extraction (-81.7 fF against -81.9 fF).

@@ -107,8 +107,10 @@ showed, none of them on the schematic:
   together at the right, three tracks clear of the rest. The steps came out even, 2.4 to 4.9 mV.
 
 Tying the off plates to VC changed each bit's weight by the square of its plate's parasitic over the bit's
-capacitance, so the VC strips under the switched tracks were sized again (core_tracking 0.20 to 0.38%). Bit 2's
-strip cannot grow further beside the slave plates, and its master weight stays 4.2 fF light.
+capacitance, so the VC strips under the switched tracks were sized again (core_tracking 0.20 to 0.38%). The tie's
+and the switch's junctions on each plate also left the schematic master's bits light (bank flatness 0.87 to
+1.42%); a small MIM on each plate now makes them up, and the strips were narrowed to suit (drawn core notes,
+"Bank flatness on the schematic"; core_tracking 0.135 to 0.211%, allowance 17.35 sub-units).
 
 The extracted core still tracks the corners by fewer codes than the filter needs: its crossings lie 4.4 codes
 below typical at ss_cold and 6.25 above at ff_hot. The extracted wiring on VC, about 0.9 pF, does not follow
@@ -117,7 +119,7 @@ the MIM's corner. Scaling it by the cap corner's factor in a copy of the netlist
 write as the kit's `cparasitic`). The rest comes with the transistors, and the schematic core (crossings -5.7
 and +7.7) shares it. We therefore set the allowance and the filter's pre-distortion together. The crossings at
 ss_cold and ff_hot sit 0.43 and 0.31 of a code away from the typical one's fraction, so the allowance (17.52
-sub-units) puts the code edge between them while the typical held ramp stays about 2 mV clear of VREF1 on both
+sub-units, 17.35 since the junction make-up MIMs) puts the code edge between them while the typical held ramp stays about 2 mV clear of VREF1 on both
 sides. The filter's segments, 11.4% longer than the tuner's, then centre the corners: a lock one code either
 way at ss_cold or ff_hot stays inside the band too.
 
