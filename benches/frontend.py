@@ -3,9 +3,12 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
+
+import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 PARENTS = ["leapfrog", "daybreak_analog", "daybreak_logic", "daybreak"]
@@ -20,6 +23,15 @@ BITS = 5
 
 class BenchError(RuntimeError):
     """A simulation that failed or gave no usable result."""
+
+
+def bench_main(name, main):
+    """Runs a bench's main(); a failed simulation or measurement ends it with its message and exit status 1."""
+    try:
+        main()
+    except (BenchError, measure.MeasureError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 class Corner:

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Input-referred noise after a lock, an estimate from .noise with the locked code held and the tuner off."""
 
-import sys
 
 import frontend
 import lock
@@ -32,8 +31,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (frontend.BenchError, measure.MeasureError) as error:
-        print(f"noise: {error}", file=sys.stderr)
-        sys.exit(1)
+    frontend.bench_main("noise", main)

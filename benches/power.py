@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Locked supply power: the analog from a transient after a lock, the logic from the typical Liberty."""
 
-import sys
 
 import frontend
 import lock
@@ -25,8 +24,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (frontend.BenchError, measure.MeasureError) as error:
-        print(f"power: {error}", file=sys.stderr)
-        sys.exit(1)
+    frontend.bench_main("power", main)

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Power-down current: the analog on transistors with CLK running at the pin, the logic's leakage from Liberty."""
 
-import sys
 
 import frontend
 import logic_power
@@ -25,8 +24,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (frontend.BenchError, measure.MeasureError) as error:
-        print(f"powerdown: {error}", file=sys.stderr)
-        sys.exit(1)
+    frontend.bench_main("powerdown", main)

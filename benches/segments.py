@@ -4,7 +4,6 @@
 import sys
 
 import frontend
-import measure
 import tuned
 
 sys.path.insert(0, str(frontend.ROOT / "scripts"))
@@ -27,8 +26,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (frontend.BenchError, measure.MeasureError) as error:
-        print(f"segments: {error}", file=sys.stderr)
-        sys.exit(1)
+    frontend.bench_main("segments", main)

@@ -2,7 +2,6 @@
 """Phase margin of every amplifier in place, by Tian's probe at its output pin, at the lowest and highest code."""
 
 import re
-import sys
 
 import frontend
 import measure
@@ -125,8 +124,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (frontend.BenchError, measure.MeasureError) as error:
-        print(f"stability: {error}", file=sys.stderr)
-        sys.exit(1)
+    frontend.bench_main("stability", main)

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Distortion at 300 mVpp output and 20 kHz after a lock, with the locked code held and the tuner off."""
 
-import sys
 
 import numpy as np
 
@@ -39,8 +38,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (frontend.BenchError, measure.MeasureError) as error:
-        print(f"thd: {error}", file=sys.stderr)
-        sys.exit(1)
+    frontend.bench_main("thd", main)

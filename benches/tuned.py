@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Tuned corner: a lock of the whole macro on transistors, then AC with the locked code held."""
 
-import sys
 
 import numpy as np
 
@@ -47,8 +46,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (frontend.BenchError, measure.MeasureError) as error:
-        print(f"tuned: {error}", file=sys.stderr)
-        sys.exit(1)
+    frontend.bench_main("tuned", main)

@@ -2,10 +2,8 @@
 """Tuned corner with VCM from the source that the row names, one of the worst that the Ports table allows."""
 
 import os
-import sys
 
 import frontend
-import measure
 import tuned
 
 
@@ -38,8 +36,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (frontend.BenchError, measure.MeasureError) as error:
-        print(f"tuned_vcm: {error}", file=sys.stderr)
-        sys.exit(1)
+    frontend.bench_main("tuned_vcm", main)

@@ -2,7 +2,6 @@
 """Wake-up: one record holding a lock from every node at 0 V, a 1 us PD pulse after it, a tune cut short by a
 second PD pulse, and the lock that follows."""
 
-import sys
 
 import numpy as np
 
@@ -124,8 +123,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (frontend.BenchError, measure.MeasureError) as error:
-        print(f"wake: {error}", file=sys.stderr)
-        sys.exit(1)
+    frontend.bench_main("wake", main)

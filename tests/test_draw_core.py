@@ -6,18 +6,21 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def tracks(terminals, extra, axis):
-    """Runs draw_core.symmetric_tracks in the kit's Python and returns its answer."""
+def in_kit_python(*lines):
+    """Runs lines after `import draw_core` in the kit's Python; returns the finished process."""
     python = os.environ.get("PYTHON_EXE")
     assert python, "PYTHON_EXE must name a Python with the klayout module"
-    program = "\n".join([
-        "import json, sys",
-        f"sys.path.insert(0, {str(ROOT / 'scripts')!r})",
-        "import draw_core",
+    program = "\n".join(["import json, sys", f"sys.path.insert(0, {str(ROOT / 'scripts')!r})", "import draw_core",
+                         *lines])
+    return subprocess.run([python, "-c", program], capture_output=True, text=True)
+
+
+def tracks(terminals, extra, axis):
+    """Runs draw_core.symmetric_tracks in the kit's Python and returns its answer."""
+    result = in_kit_python(
         f"tracks, jogs, crossing, shields = draw_core.symmetric_tracks({terminals!r}, {extra!r}, {axis!r})",
-        "print(json.dumps([tracks, jogs, {k: list(v) for k, v in crossing.items()}, shields]))",
-    ])
-    result = subprocess.run([python, "-c", program], check=True, capture_output=True, text=True)
+        "print(json.dumps([tracks, jogs, {k: list(v) for k, v in crossing.items()}, shields]))")
+    assert result.returncode == 0, result.stderr
     return json.loads(result.stdout)
 
 
@@ -61,15 +64,7 @@ def test_vc_is_left_out_of_the_levels():
 
 def slots(entries, fingers):
     """Runs draw_core.slots in the kit's Python; returns its slots, or None when it stops the drawing."""
-    python = os.environ.get("PYTHON_EXE")
-    assert python, "PYTHON_EXE must name a Python with the klayout module"
-    program = "\n".join([
-        "import json, sys",
-        f"sys.path.insert(0, {str(ROOT / 'scripts')!r})",
-        "import draw_core",
-        f"print(json.dumps(draw_core.slots({entries!r}, {fingers!r}.get)))",
-    ])
-    result = subprocess.run([python, "-c", program], capture_output=True, text=True)
+    result = in_kit_python(f"print(json.dumps(draw_core.slots({entries!r}, {fingers!r}.get)))")
     return json.loads(result.stdout) if result.returncode == 0 else None
 
 

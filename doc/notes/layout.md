@@ -343,10 +343,10 @@ the summed widths, 4.9 to 32.8 fF, the smallest 1.755 um square against the kit'
 bit is on and is shorted while it is off, which is how the junctions count the other way round. The drawing
 places each on its bit's TopMetal1 track in the middle channel, its Metal5 plate joined to the strip and to the
 spine's shield, and the strips narrowed to make up only the wiring (0.98 to 5.0 um). `signoff sim
-signoff/daybreak.toml bank_match` on commit 7c0f5d1 reads 0.010%, 0.270% and 0.282% at tt, ss_cold and ff_hot
+signoff/daybreak.toml bank_match` on commit f4f091b reads 0.010%, 0.270% and 0.282% at tt, ss_cold and ff_hot
 (schematic). What is left at ss_cold and ff_hot is the junction's own spread (about 1.04 and 1.42 fF/um) against
 the MIM, which moves the other way with the cap corner; a MIM cannot follow it, and the row is met with 0.02% to
-spare. On the extracted core, `signoff sim signoff/core.toml core_track` reads 0.135%, 0.197% and 0.211% (it read
-0.278%, 0.201% and 0.383% before). The master bit fault (bit 3 one unit short) reads 1.215%, 0.954% and 1.506%.
+spare. On the extracted core of the same commit, `signoff sim signoff/core.toml core_track` reads 0.135%, 0.197% and 0.211% (commit c18f3d7 read
+0.278%, 0.201% and 0.383%). The master bit fault (bit 3 one unit short) applied to the same commit reads 1.215%, 0.954% and 1.506%.
 The allowance was taken again (17.35 sub-units) so that the master's mean difference from the slave at tt stays
 as it was in the extraction (-81.7 fF against -81.9 fF).

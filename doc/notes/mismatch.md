@@ -245,3 +245,17 @@ known.
 the bank could make. Applied to a copy of the tree at fee999b, `bank_match` read a flatness of 1.30%, 1.29% and
 1.35% at tt, ss_cold and ff_hot against 0.3%, so the `[[fault]]` entry names `spec:bank_flatness`. The clean
 tree reads 0.071%, 0.065% and 0.128%. The bench takes about 2 s a corner.
+
+Since the plate ties the clean tree had missed the row (see the drawn core notes, "Bank flatness on the
+schematic"). With the junction make-up MIMs of commit f4f091b it reads 0.010%, 0.270% and 0.282%, and the
+fault applied to that commit reads 1.215%, 0.954% and 1.506%.
+
+## The draws after the junction make-up MIMs
+
+The five MIMs that commit f4f091b adds to the master change the order in which the kit draws each instance's
+mismatch, so the same fixed seeds give other samples. `signoff sim signoff/daybreak.toml core_mismatch --corner
+ss_cold -j 4` on that commit (20 samples, extracted core) reads the comparator offset at -1.38 to +1.28 mV
+(sigma 0.444 mV) against 1.5 mV, the ramp current at -0.23 to +0.51% against 0.71%, and the master against the
+slave, mean over codes removed, at -0.14 to +0.24% against 0.45%. Commit abfef05 had read -1.45 to +1.48 mV,
+-0.20 to +0.52% and -0.23 to +0.22%. The offset row's margin is thus a matter of the draw as much as of the
+circuit: at 0.444 mV sigma from 20 samples its 3 sigma stands within about 0.2 mV either way of 1.33 mV.
