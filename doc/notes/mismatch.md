@@ -258,4 +258,4 @@ ss_cold -j 4` on that commit (20 samples, extracted core) reads the comparator o
 (sigma 0.444 mV) against 1.5 mV, the ramp current at -0.23 to +0.51% against 0.71%, and the master against the
 slave, mean over codes removed, at -0.14 to +0.24% against 0.45%. Commit abfef05 had read -1.45 to +1.48 mV,
 -0.20 to +0.52% and -0.23 to +0.22%. The offset row's margin is thus a matter of the draw as much as of the
-circuit: at 0.444 mV sigma from 20 samples its 3 sigma stands within about 0.2 mV either way of 1.33 mV.
+circuit: with 0.444 mV sigma from 20 samples, the estimate of 3 sigma has a standard error of about 0.2 mV.
