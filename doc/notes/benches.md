@@ -197,3 +197,7 @@ for `.ci/run`.
 
 With the transmission-gate tie, the third comparator and the larger `opamp_ref`, `.ci/run` on a fresh clone of
 commit abfef05 took 27 min 19 s on 8 cores with nothing else running, within the 30 minutes CI allows.
+
+With the master's junction make-up MIMs, `.ci/run` on a fresh clone of commit 1676185 took 28 min 58 s on 8 cores
+with nothing else running, of which the macro's spec check took 1545 s. That is within the 30 minutes CI allows,
+with about a minute to spare; the next bench added to CI must come with a shorter one.

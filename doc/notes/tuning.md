@@ -134,5 +134,7 @@ tripped with the held ramp 1.0 mV above VREF1, where it had not tripped at +1.57
 (code 18, 263.61 kHz), so in the lock its threshold sits about 1 mV above its static offset there. The third mismatch attempt's
 comparator, whose outputs are equalized while the ramp runs, removed that lag. With it and the larger
 `opamp_ref`, the `.ci/run` of commit abfef05 read codes 12, 8 and 18 and 252.11, 236.79 and 263.30 kHz, with the typical held ramp at
--2.67 mV and +2.31 mV.
+-2.67 mV and +2.31 mV. With the master's junction make-up MIMs and the allowance at 17.35 sub-units, the `.ci/run` of
+commit 1676185 read the same codes at 252.10, 236.79 and 263.30 kHz, with the typical held ramp at -2.69 mV and
++2.31 mV.
 
