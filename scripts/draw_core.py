@@ -360,7 +360,8 @@ def draw_array(canvas, devices, x0, y0):
             lower.setdefault(("VC", "left"), {})[y + 1.0] = (link, 0.4)
 
     # JUNCTION MAKE-UP: each bit's small MIM on its track in the middle channel, in the row nearest the switches,
-    # beside its own spine on the side where the track runs on; its Metal5 plate is VC and joins the strip and the spine's shield
+    # beside its own spine on the side where the track runs on; its Metal5 plate is VC and joins the strip and
+    # the spine's shield
     for net in bits:
         dev = next(d for d in devices if d.name == "XMAST/XCJ" + net[-1])
         side = dev.um("w")
