@@ -43,10 +43,12 @@ crossings: deps build
 	signoff sim crossings/crossings.toml tuned reference comparator_threshold bank_match --corner $(CROSSINGS) -j 4 --out build/crossings
 
 # the design review's runs on switch resistance, edge skew and reference impedance, the last two with the
-# master at each corner's locked code (extracted core, commit ed607da)
+# master at each corner's locked code; LOCKS must follow the core (make lock, or tuned at each corner)
+LOCKS ?= tt:12 ss_cold:8 ff_hot:18
+
 review-runs: deps build
 	signoff sim $(CONFIG) switch_rc --corner tt,ss_cold,ff_hot --out build/review-runs/switch_rc
-	for run in tt:15 ss_cold:11 ff_hot:20; do \
+	for run in $(LOCKS); do \
 		signoff sim $(CONFIG) edge_skew source_impedance --corner $${run%:*} --at mcode=$${run#*:} -j 2 \
 			--out build/review-runs/$${run%:*} || exit 1; \
 	done

@@ -23,7 +23,7 @@ Vint int_src 0 0
 Rint int_src ramp_int 50
 Vrst rst_src 0 0
 Rrst rst_src ramp_rst 50
-Vclk clk_src 0 pulse(0 {vdd} 48n 1n 1n 30n 200n)
+Vclk clk_src 0 pulse(0 {vdd} 39n 1n 1n 30n 200n)
 Rclk clk_src cmp_clk 50
 Ccmpout cmp_out 0 30f
 Vm0 mcode0 0 {vdd}
@@ -44,7 +44,7 @@ Vo1 o1 0 dc 0.6 ac 1
 Vvg vg1 0 0.6
 
 * VC TEST PORT
-* The bench's own switch opens 38 ns before the deciding clock edge, so VC floats on the master bank
+* The bench's own switch opens 37 ns before the deciding clock edge, so VC floats on the master bank
 * as the held ramp does. On the extracted core the switch read open in AC once the operating point had gone
 * through gmin stepping (its floating plates), so a resistor beside it carries the AC measurement and
 * is lifted before the comparator search.
@@ -52,13 +52,15 @@ Vvc vc_src 0 dc 0.4 ac 1
 Rvc vc_src vc_sw 100
 Svc vc_sw vc hold 0 sw
 Rvcac vc_sw vc {vc_shunt}
-Vhold hold 0 pwl(0 1 10n 1 11n 0)
+Vhold hold 0 pwl(0 1 1n 1 2n 0)
 .model sw sw vt=0.5 vh=0.1 ron=100 roff=1e13
 
 Xcore vcm vref1 vref2 tune_en ramp_int ramp_rst cmp_clk cmp_out mcode0 mcode1 mcode2 mcode3 mcode4
 + scode0 scode1 scode2 scode3 scode4 o1 vg1 nbias pbias vc vdd 0 core
 
-.option method=gear reltol=1e-4
+* Every operating point of this deck needs gmin stepping, so noopiter skips the plain Newton attempt that fails
+* first. The figures agree with those of the plain start to nine digits.
+.option method=gear reltol=1e-4 noopiter
 .save v(cmp_out) v(vdd) v(vref2) v(xcore.xtune.src) i(vvc) i(vvg)
 .control
 op
@@ -126,19 +128,21 @@ print ratio0 ratio9 ratio15 ratio16 ratio24 ratio31
 print bank0_pct bank9_pct bank15_pct bank16_pct bank24_pct bank31_pct
 
 * COMPARATOR OFFSET, VC HELD AT 0.4 V ON THE MASTER AT CODE 9
-* Bisection on VREF1's source. Each run keeps this sample's draw. Every vector the loop carries lives in
-* the const plot, since each tran makes a plot of its own.
+* Bisection on VREF1's source over 10 mV in ten halvings, the same 9.8 uV steps as twelve halvings of
+* 40 mV. Each run keeps this sample's draw. Every vector the loop carries lives in the const plot, since
+* each tran makes a plot of its own. The decision is read with the strobe still high, from the SR latch.
+* The float takes a 1 ns step ceiling, under which every sample trips where a 0.2 ns ceiling put it.
 setplot const
 alterparam vc_shunt = 1e15
-set lo = 0.38
-set hi = 0.42
+set lo = 0.395
+set hi = 0.405
 let n = 0
-while n < 12
+while n < 10
   setplot const
   let mid = ($lo + $hi) / 2
   alterparam vref1_level = $&mid
   reset
-  tran 0.2n 86n
+  tran 0.2n 52n 0 1n
   let last = length(v(cmp_out)) - 1
   if v(cmp_out)[last] > v(vdd)[last] / 2
     set lo = $&mid
@@ -152,7 +156,7 @@ let trip = ($lo + $hi) / 2
 let offset_mv = (0.4 - trip) * 1000
 
 * A trip at the end of the range is no measurement, so it stops the run with an error.
-if abs(offset_mv) > 19.9
+if abs(offset_mv) > 4.95
   echo comparator offset outside the search range
   let offset_mv = offset_outside_search_range
 end

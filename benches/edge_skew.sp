@@ -33,7 +33,7 @@ Rtune tune_src tune_en 50
 Ccmpout cmp_out 0 30f
 
 * MASTER AT THE CORNER'S LOCK CODE, SLAVE AT REST
-* mcode comes from the run (--at mcode=N), the corner's locked code: 9 at ss_cold, 15 at tt, 23 at ff_hot.
+* mcode comes from the run (--at mcode=N), the corner's locked code, as LOCKS in the Makefile gives it.
 * Off master plates float, so the hold depends on which bits are off.
 Vm0 mcode0 0 {vdd * (floor(mcode) - 2 * floor(mcode / 2))}
 Vm1 mcode1 0 {vdd * (floor(mcode / 2) - 2 * floor(mcode / 4))}
