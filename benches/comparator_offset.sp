@@ -48,12 +48,13 @@ Xcore vcm vref1 vref2 tune_en ramp_int ramp_rst cmp_clk cmp_out mcode0 mcode1 mc
 set num_threads=1
 
 * TRIP POINT
-* VC steps from VREF1 - 40 mV to VREF1 + 40 mV. A high output says VC was taken above VREF1.
+* VC steps from VREF1 - 5 mV to VREF1 + 5 mV in eleven halvings, the 4.9 uV grid of fourteen halvings of
+* 80 mV. A high output says VC was taken above VREF1.
 setplot const
-set lo = 0.36
-set hi = 0.44
+set lo = 0.395
+set hi = 0.405
 let n = 0
-while n < 14
+while n < 11
   setplot const
   let mid = ($lo + $hi) / 2
   alterparam vc_level = $&mid
@@ -71,7 +72,7 @@ end
 let offset_mv = (($lo + $hi) / 2 - 0.4) * 1000
 
 * A trip at the end of the range is no measurement
-if abs(offset_mv) > 39.9
+if abs(offset_mv) > 4.95
   echo comparator offset outside the search range
   let offset_mv = offset_outside_search_range
 end

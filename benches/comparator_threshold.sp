@@ -55,14 +55,16 @@ Vhold hold 0 pwl(0 1 280n 1 281n 0)
 .ic v(outs)=0 v(outa)=0 v(outb)=0
 .save v(outs) v(outa) v(outb) v(clk) v(vdd) i(vsup)
 .control
-set los = 0.39
-set his = 0.41
-set loa = 0.39
-set hia = 0.41
-set lob = 0.39
-set hib = 0.41
+* Each trip is searched from 0.395 V to 0.405 V in eleven halvings, the 4.9 uV grid of twelve halvings of
+* 20 mV. A trip at the end of the range is no measurement.
+set los = 0.395
+set his = 0.405
+set loa = 0.395
+set hia = 0.405
+set lob = 0.395
+set hib = 0.405
 let n = 0
-while n < 12
+while n < 11
   let ms = ($los + $his)/2
   let ma = ($loa + $hia)/2
   let mb = ($lob + $hib)/2
@@ -95,6 +97,10 @@ end
 let ths = ($los + $his)/2
 let tha = ($loa + $hia)/2
 let thb = ($lob + $hib)/2
+if abs(ths - 0.4) > 4.95m | abs(tha - 0.4) > 4.95m | abs(thb - 0.4) > 4.95m
+  echo comparator trip outside the search range
+  let ths = trip_outside_search_range
+end
 let threshold_mv = (ths - 0.4)*1000
 let shift9_mv = (tha - ths)*1000
 let shift24_mv = (thb - ths)*1000

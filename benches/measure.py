@@ -65,6 +65,19 @@ def settle_time(time, value, start, final, tolerance):
     return float(time[last + 1] - start)
 
 
+def end_share(time, value, start, final, tolerance, window):
+    """Largest distance of value from final over the record's last window, as a share of the settling band
+    (tolerance, a fraction of the step from start)."""
+    time, value = _checked(time, value)
+    if start < time[0] or start >= time[-1] or not 0 < window < time[-1] - start:
+        raise MeasureError("start or window lies outside the record")
+    band = abs(final - float(np.interp(start, time, value))) * tolerance
+    if band <= 0:
+        raise MeasureError("the record has no step to settle")
+    last = time >= time[-1] - window
+    return float(np.max(np.abs(value[last] - final)) / band)
+
+
 def first_crossing(time, value, level, rising=True, after=None):
     """Time of the first crossing of level in the given direction, linearly interpolated."""
     time, value = _checked(time, value)

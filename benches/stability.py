@@ -97,6 +97,9 @@ def deck(corner):
         f"daybreak loop gains at {corner.name}",
         f".include {corner.header}", f".include {netlist}", cells_text(),
         f"Vdd vdd 0 {vdd}",
+        "* Each loop's AC starts from an operating point that needs gmin stepping, so the plain Newton",
+        "* attempt that fails first is skipped. The margins read as they do without it.",
+        ".option noopiter",
         frontend.references(), frontend.half_bridge("dc 0"), frontend.adc_load(), held,
         *control, ".endc", ".end",
     ]) + "\n"

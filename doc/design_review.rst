@@ -173,3 +173,14 @@ covers each case. Where that run is not built yet, or runs at typical only so fa
        unchanged code (schematic).
      - ``tuned_vcm`` at ss_cold through both worst allowed sources, rows ``vcm_source_corner`` and
        ``vcm_decoupled_corner``.
+   * - D11
+     - CI on a clean clone took 32.1 min on 8 cores and about 217 core-minutes. The wake-up record at ss_cold
+       alone ran 28.5 min, and a core mismatch sample 131 to 160 s against the 30 s budgeted, so the model's
+       twenty samples, its lock and the flow would not fit, and two cores would need near two hours.
+     - serious
+     - The record of the first lock and the locks after the PD pulses moved into ``tuned``, whose lock is that
+       first lock, and ``wake`` keeps one release, its lock and a tail only as long as the settling needs. The
+       mismatch and offset searches halve a narrower range on the same grid, with a shorter strobe transient,
+       and the loop gains skip the failing first Newton attempt. No figure moved beyond its numerical noise.
+     - The benches notes ("CI's cost") give each bench's core-minutes from the run folders of a clean-clone
+       ``.ci/run``, before and after, and what was tried and left out.

@@ -14,7 +14,6 @@ import noise  # noqa: E402
 import stability  # noqa: E402
 import tuned  # noqa: E402
 import tuned_vcm  # noqa: E402
-import wake  # noqa: E402
 
 VDD = 1.2
 
@@ -73,12 +72,59 @@ def test_summarise_fails_without_a_lock():
         lock.summarise(table, VDD, 0.1e-6)
 
 
-# WAKE RECORD
+# RECORDS WITH PD PULSES
+
+def repeat_record(first_code, last_code, pulses=((3e-6, 4e-6), (6e-6, 7e-6)), stray_edge=None):
+    """PD high until 1 us and during each pulse, LOCKED from 2.5 us to the first pulse and after 9 us."""
+    time = np.linspace(0, 10e-6, 20001)
+    high = time < 1e-6
+    for start, end in pulses:
+        high |= (time > start) & (time < end)
+    locked = ((time > 2.5e-6) & (time < pulses[0][0])) | (time > 9e-6)
+    table = {"time": time, "v(pd)": np.where(high, VDD, 0.0), "v(locked)": np.where(locked, VDD, 0.0)}
+    for bit in range(frontend.BITS):
+        level = np.where(time < 5e-6, (first_code >> bit) & 1, (last_code >> bit) & 1)
+        table[f"v(code{bit})"] = level * VDD
+    clock = np.where((time % 40e-9) > 20e-9, VDD, 0.0)
+    clock[high] = 0.0
+    if stray_edge is not None:
+        clock[(time > stray_edge) & (time < stray_edge + 10e-9)] = VDD
+    table["v(xmacro.clk_gated)"] = clock
+    return table
+
+
+@pytest.mark.parametrize("first, last", [(12, 12), (12, 14), (14, 12)])
+def test_repeats_reads_both_locks(first, last):
+    record = lock.repeats(repeat_record(first, last), VDD)
+    assert record.first_code == first
+    assert record.last_code == last
+    assert record.last_release == pytest.approx(7e-6, abs=1e-9)
+    assert record.last_locked == pytest.approx(9e-6, abs=1e-9)
+    assert record.pd_clock_edges == 0
+
+
+def test_repeats_counts_an_edge_inside_a_pulse():
+    assert lock.repeats(repeat_record(12, 12, stray_edge=6.5e-6), VDD).pd_clock_edges == 1
+    assert lock.repeats(repeat_record(12, 12, stray_edge=8.0e-6), VDD).pd_clock_edges == 0
+
+
+def test_repeats_fails_without_the_second_pulse():
+    with pytest.raises(frontend.BenchError):
+        lock.repeats(repeat_record(12, 12, pulses=((3e-6, 4e-6),)), VDD)
+
+
+def test_repeats_fails_when_the_tune_cut_short_locks():
+    table = repeat_record(12, 12)
+    time = table["time"]
+    table["v(locked)"] = np.where((time > 5.5e-6) & (time < 5.8e-6), VDD, table["v(locked)"])
+    with pytest.raises(frontend.BenchError):
+        lock.repeats(table, VDD)
+
 
 def test_releases_finds_each_falling_edge():
     time = np.linspace(0, 10e-6, 10001)
     pd = np.where((time < 1e-6) | ((time > 4e-6) & (time < 5e-6)), VDD, 0.0)
-    assert wake.releases(time, pd, VDD) == pytest.approx([1e-6, 5e-6], abs=2e-9)
+    assert lock.releases(time, pd, VDD) == pytest.approx([1e-6, 5e-6], abs=2e-9)
 
 
 def test_assertions_leave_out_the_rise_at_power_up():
@@ -86,17 +132,17 @@ def test_assertions_leave_out_the_rise_at_power_up():
     # low at the start, up with the supply, released at 1 us, pulsed high from 3 us to 4 us and from 6 us to 7 us
     pd = np.where((time > 0.2e-6) & (time < 1e-6) | (time > 3e-6) & (time < 4e-6) | (time > 6e-6) & (time < 7e-6),
                   VDD, 0.0)
-    first = wake.releases(time, pd, VDD)[0]
+    first = lock.releases(time, pd, VDD)[0]
     assert first == pytest.approx(1e-6, abs=2e-9)
-    assert wake.assertions(time, pd, VDD, first) == pytest.approx([3e-6, 6e-6], abs=2e-9)
-    assert len(wake.assertions(time, pd, VDD, 0.0)) == 3
+    assert lock.assertions(time, pd, VDD, first) == pytest.approx([3e-6, 6e-6], abs=2e-9)
+    assert len(lock.assertions(time, pd, VDD, 0.0)) == 3
 
 
 def test_edges_while_counts_only_inside_the_windows():
     time = np.linspace(0, 10e-6, 100001)
     clock = np.where((time * 1e6) % 1 < 0.5, 0.0, VDD)
-    assert wake.edges_while(time, clock, VDD / 2, [(0, 3.1e-6)]) == 3
-    assert wake.edges_while(time, clock, VDD / 2, [(3.9e-6, 4.1e-6), (7.9e-6, 8.6e-6)]) == 1
+    assert lock.edges_while(time, clock, VDD / 2, [(0, 3.1e-6)]) == 3
+    assert lock.edges_while(time, clock, VDD / 2, [(3.9e-6, 4.1e-6), (7.9e-6, 8.6e-6)]) == 1
 
 
 def test_an_edge_in_the_release_step_counts_only_if_it_comes_first():
@@ -105,26 +151,26 @@ def test_an_edge_in_the_release_step_counts_only_if_it_comes_first():
     pd = np.array([VDD, 0.66, 0.06, 0.0])
     later = np.array([0.0, 0.0, 0.9, VDD])       # crosses 0.6 V two thirds into the step
     earlier = np.array([0.0, 0.58, VDD, VDD])    # crosses 0.6 V a thirtieth into the step
-    release = wake.releases(time, pd, VDD)[0]
+    release = lock.releases(time, pd, VDD)[0]
     assert release == pytest.approx(1.1e-6)
-    assert wake.edges_while(time, later, VDD / 2, [(0.0, release)]) == 0
-    assert wake.edges_while(time, earlier, VDD / 2, [(0.0, release)]) == 1
+    assert lock.edges_while(time, later, VDD / 2, [(0.0, release)]) == 0
+    assert lock.edges_while(time, earlier, VDD / 2, [(0.0, release)]) == 1
 
 
 def test_crossings_are_interpolated_both_ways():
     time = np.array([0.0, 1.0, 2.0, 3.0])
     value = np.array([0.0, 1.0, 0.0, 1.0])
-    assert wake.crossings(time, value, 0.25, rising=True) == pytest.approx([0.25, 2.25])
-    assert wake.crossings(time, value, 0.25, rising=False) == pytest.approx([1.75])
+    assert lock.crossings(time, value, 0.25, rising=True) == pytest.approx([0.25, 2.25])
+    assert lock.crossings(time, value, 0.25, rising=False) == pytest.approx([1.75])
 
 
 def test_lock_after_fails_when_the_lock_comes_too_late():
     table = code_table(5, 1001)
     table["time"] = np.linspace(0, 10e-6, 1001)
     table["v(locked)"] = np.where(table["time"] > 8e-6, VDD, 0.0)
-    assert wake.lock_after(table, VDD, 1e-6, 9e-6)[0] == 5
+    assert lock.lock_after(table, VDD, 1e-6, 9e-6)[0] == 5
     with pytest.raises(frontend.BenchError):
-        wake.lock_after(table, VDD, 1e-6, 7e-6)
+        lock.lock_after(table, VDD, 1e-6, 7e-6)
 
 
 # PROBE INSERTION

@@ -66,6 +66,31 @@ def test_settle_time_sees_a_falling_step():
     assert measure.settle_time(time, value, 1e-6, -0.5, 0.01) == pytest.approx(math.log(100) * 1e-6, rel=1e-2)
 
 
+def test_end_share_of_an_exponential():
+    # 0.8 V step from 1 us with a 1 us time constant, record to 8 us: the last microsecond starts 6 us in
+    time = np.linspace(0, 8e-6, 80001)
+    value = np.where(time < 1e-6, 0.0, 0.8 * (1 - np.exp(-(time - 1e-6) / 1e-6)))
+    expected = math.exp(-6) / 0.01
+    assert measure.end_share(time, value, 1e-6, 0.8, 0.01, 1e-6) == pytest.approx(expected, rel=1e-3)
+    slower = np.where(time < 1e-6, 0.0, 0.8 * (1 - np.exp(-(time - 1e-6) / 2e-6)))
+    assert measure.end_share(time, slower, 1e-6, 0.8, 0.01, 1e-6) == pytest.approx(math.exp(-3) / 0.01, rel=1e-3)
+
+
+def test_end_share_sees_a_falling_step():
+    time = np.linspace(0, 8e-6, 80001)
+    value = np.where(time < 1e-6, 0.0, -0.5 * (1 - np.exp(-(time - 1e-6) / 1e-6)))
+    assert measure.end_share(time, value, 1e-6, -0.5, 0.01, 1e-6) == pytest.approx(math.exp(-6) / 0.01, rel=1e-3)
+
+
+def test_end_share_fails_on_a_window_past_the_record():
+    time = np.linspace(0, 8e-6, 801)
+    value = np.where(time < 1e-6, 0.0, 0.8)
+    with pytest.raises(measure.MeasureError):
+        measure.end_share(time, value, 1e-6, 0.8, 0.01, 7.5e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.end_share(time, np.zeros(801), 1e-6, 0.0, 0.01, 1e-6)
+
+
 def test_settle_time_fails_when_the_record_ends_unsettled():
     time, value = settling_record(10e-6)
     with pytest.raises(measure.MeasureError):

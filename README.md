@@ -88,7 +88,7 @@ unchanged code. Through 1 kohm the reset no longer settles, and ss_cold locks tw
 the band. The design note "VCM as a load" lists every run.
 
 The core decouples VREF1 with 15.2 pF of MIM, so the comparator's kickback barely reaches its source. Between
-0 ohm and 1 kohm of VREF1 source the trip moved by 0.03% at most at every corner (`source_impedance`, schematic
+0 ohm and 1 kohm of VREF1 source the trip moved by 0.03% at most at every corner (`source_impedance`, extracted
 core, commit bde9033). VREF1 should still be driven through 100 ohm at
 most, as every bench does.
 

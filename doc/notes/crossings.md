@@ -175,7 +175,7 @@ and 15.2 pF on VREF1. We ran the two figures that had missed again, on the schem
 
 - `comparator_kickback` at ff_highrc_hv_cold reads 0.029 mV (shift at code 9 +0.010 mV, at code 24 -0.029 mV),
   against 0.729 mV before and 0.5 mV allowed (`signoff sim crossings/crossings.toml comparator_threshold`, commit bde9033).
-- `source_impedance` (commit bde9033, schematic core) at each corner's locked code of the extracted core (tt 12, ss_cold 8, ff_hot 19), with
+- `source_impedance` (commit bde9033, extracted core, as the next section shows) at each corner's locked code of the extracted core (tt 12, ss_cold 8, ff_hot 19), with
   `--at mcode=N`:
 
 | Corner, code | VREF1 0 ohm | VREF1 1 k | VREF2 0 ohm | VREF2 1 k | VCM 0 ohm | VCM 1 k |
@@ -184,8 +184,49 @@ and 15.2 pF on VREF1. We ran the two figures that had missed again, on the schem
 | ss_cold, 8 | +0.008% | +0.024% | +0.016% | +0.024% | **-0.71%** | **+1.78%** |
 | ff_hot, 19 | 0 | +0.028% | +0.016% | +0.024% | **-0.61%** | **+1.02%** |
 
-VREF1 and VREF2 stay far inside 0.2%. VCM now moves the trip about three times more than before, so the deck's
-reset leaves VC further from VCM through 100 ohm than it did. We have not found why. The macro's own rows on
-VCM's allowed sources hold at ss_cold with the extracted core: 236.29 kHz through 200 ohm and 20 pF and
-237.73 kHz through 200 ohm and 10 nF, both at code 8, against 236.79 kHz through 100 ohm (`tuned_vcm` and `tuned`, commit bde9033). The
+VREF1 and VREF2 stay far inside 0.2%. VCM moves the trip about three times more than in the table before. The
 remaining crossings were not run again with the extracted core.
+
+### Why VCM's source moves the trip of the drawn core
+
+The VCM column comes from the reset's release, not from the comparator. We ran the deck's single ramp at tt and
+code 12 with VCM's source at 1 mohm, 100 ohm and 1 kohm and read VC against VCM 1 ns before the window opens,
+after the reset has let go of VC (scratch copies of the deck, commit 100baeb, reltol 1e-4):
+
+| Netlist | Stiff | 100 ohm | 1 kohm | Stiff against 100 ohm | 1 kohm against 100 ohm |
+|---|---|---|---|---|---|
+| core alone, extracted | -2.20 mV | -0.55 mV | +2.31 mV | -1.65 mV | +2.86 mV |
+| core alone, extracted, VCM's couplings to RSTP and RSTB taken out | -2.18 mV | -1.75 mV | -0.78 mV | -0.43 mV | +0.97 mV |
+| core alone, schematic | -1.04 mV | -0.76 mV | -0.11 mV | -0.28 mV | +0.65 mV |
+| core alone, schematic, window and reset drivers as before commit ed607da | -1.51 mV | -1.27 mV | -0.64 mV | -0.24 mV | +0.63 mV |
+| analog macro with the extracted core, slave banks at code 16 | -2.21 mV | -0.54 mV | +0.87 mV | -1.67 mV | +1.41 mV |
+
+The differences in the first row are the trip shifts of the table above at tt (-0.82% and +1.42% of the 0.2 V
+ramp are -1.64 mV and +2.84 mV), so that table was made on the extracted core, which is what `signoff sim` on
+the macro's configuration simulates. It was labelled schematic in error.
+
+In the drawing the VCM line runs beside the reset switch's two gate lines: the extraction puts 47.5 fF from VCM
+to RSTB and 45.9 fF to RSTP, against 9.5 fF from VCM to VC. At the release RSTB rises and RSTP falls one
+inverter later, and each edge kicks VCM through its coupling. Through a source resistance VCM follows the kick
+for a time of the order of R times its capacitance, and the switch, still partly on, passes part of it to VC,
+more the larger the resistance.
+A stiff source takes the kicks, a 1 kohm source lets VCM ring through the whole release. Taking the two
+couplings out of a copy of the extracted netlist leaves a quarter of the effect, about what the switch's own
+channel charge gives on the schematic. The stronger drivers of commit ed607da are not the cause.
+
+It does move the held ramp of the macro. In the macro VCM carries the slave banks and the op-amps as well, which
+halves the 1 kohm case but leaves stiff against 100 ohm as it is (last row). A decoupled or stiff VCM therefore
+ends every ramp lower than the bench's 100 ohm. At ss_cold (`signoff sim signoff/daybreak.toml tuned_vcm` and
+`tuned`, commit 100baeb, extracted core):
+
+| VCM source | Code | Held ramp, locked code | Held ramp, code above | fc |
+|---|---|---|---|---|
+| 100 ohm (`tuned`) | 8 | -1.66 mV | +3.89 mV | 236.79 kHz |
+| 200 ohm and 20 pF | 8 | -2.90 mV | +2.61 mV | 236.29 kHz |
+| 200 ohm and 10 nF | 8 | -3.73 mV | +1.82 mV | 237.73 kHz |
+
+The code holds, so the corner moves only through the AC's share (0.2%), which is why the VCM rows moved so
+little. The release takes 1.2 to 2.1 mV of the 3.9 mV that ss_cold has to the code above, and that margin is
+what the VCM rows stand on. The circuit is not changed here. The tuner's error budget (supply, device and
+temperature leads of the reset, design review E1) is where VCM's coupling to the reset's gate lines belongs,
+and a redrawn core should shield VCM from RSTP and RSTB or run it where the two kicks cancel.

@@ -16,11 +16,17 @@ twice for one figure.
 `core_mismatch` instantiates `core` with its real pins, so the extracted core will be what it sees once the
 core is drawn. The bias comes from `bias`, the references from 0.600 V, 0.400 V and 0.2112 V through 100 ohm,
 the logic pins through 50 ohm and CMP_CLK with 1 ns edges. VC is the core's test port. A bench switch and
-100 ohm drive it, and the switch opens 38 ns before the deciding edge so that VC floats on the master bank as
+100 ohm drive it, and the switch opens 37 ns before the deciding edge so that VC floats on the master bank as
 the held ramp does. The capacitances are taken by AC at 100 kHz with RAMP_INT high, so that M1's drain and the
 steering switch load VC as in a ramp, and the master's series source resistance is taken out of the impedance.
-The comparator search is 12 halvings of a 40 mV range. A trip at either end of the range stops the run with an
-error. A sample takes 20 s at ss_cold on one thread.
+The comparator search is 10 halvings of a 10 mV range, which resolves 9.8 uV. A trip at either end of the range
+stops the run with an error.
+
+A sample costs 59 s of one core at ss_cold on the extracted core (commit 94f8b8c), against 125 s for the deck
+of commit 100baeb. Both figures are the user time of 20 samples run with `-j 3` beside three to five other
+ngspice runs on the 8 cores, so a sample alone runs faster and one in CI's full sign-off slower (131 to 160 s
+in the run of commit 100baeb). The 20 s given here before was the schematic core's, and the 93 to 97 s of the
+benches notes a single extracted run on a loaded machine. The benches notes ("CI's cost") give the changes.
 
 `resistor_mismatch` types Rn as netlisted in `tuner` and R1D and R1A as netlisted in `leapfrog` (same width,
 length and segment count). Two extra segments carry `mm_ok=0`, the kit's own switch for a nominal device, so
