@@ -43,7 +43,8 @@ crossings: deps build
 	signoff sim crossings/crossings.toml tuned reference comparator_threshold bank_match --corner $(CROSSINGS) -j 4 --out build/crossings
 
 # the design review's runs on switch resistance, edge skew and reference impedance, the last two with the
-# master at each corner's locked code; LOCKS must follow the core (make lock, or tuned at each corner)
+# master at each corner's locked code; LOCKS must follow the core (make lock, or tuned at each corner: codes 12,
+# 8 and 18 in the .ci/run of commit ad85489)
 LOCKS ?= tt:12 ss_cold:8 ff_hot:18
 
 review-runs: deps build

@@ -178,9 +178,14 @@ covers each case. Where that run is not built yet, or runs at typical only so fa
        alone ran 28.5 min, and a core mismatch sample 131 to 160 s against the 30 s budgeted, so the model's
        twenty samples, its lock and the flow would not fit, and two cores would need near two hours.
      - serious
-     - The record of the first lock and the locks after the PD pulses moved into ``tuned``, whose lock is that
-       first lock, and ``wake`` keeps one release, its lock and a tail only as long as the settling needs. The
-       mismatch and offset searches halve a narrower range on the same grid, with a shorter strobe transient,
-       and the loop gains skip the failing first Newton attempt. No figure moved beyond its numerical noise.
-     - The benches notes ("CI's cost") give each bench's core-minutes from the run folders of a clean-clone
-       ``.ci/run``, before and after, and what was tried and left out.
+     - ``wake`` keeps its one record of three locks, because the last wake-up depends on the charge that the
+       first lock and the cut tune leave on the floating bank plates and the integrators, but keeps 5 us after
+       the last lock (was 8 us) and fails where VOUT ends the record more than half the 1% band off its settled
+       value. The core mismatch and comparator searches halve 10 mV around VREF1 in ten steps, on the same
+       9.8 uV grid as before, with a shorter strobe transient, and the loop gains skip the failing first Newton
+       attempt. ``.ci/run`` runs the macro's and the core's sign-off side by side. No figure moved beyond its
+       numerical noise. Sign-off stays above 150 core-minutes; the benches notes say what was tried and what each change
+       saved.
+     - The benches notes ("CI's cost") give each bench's core-minutes from the run folders of the clean-clone
+       ``.ci/run`` of commit ad85489 (21 min 46 s on 8 cores, about 158 core-minutes) against that of commit
+       100baeb, and what was tried and left out.

@@ -97,20 +97,21 @@ start a wake-up. Flops powered up with PD low start in arbitrary states and may 
 
 ## Results
 
-The figures below are from the `.ci/run` of commit 1676185, whose `signoff run` ended in SIGNOFF OPEN for `signoff/daybreak.toml` and
-SIGNOFF PASS for `signoff/core.toml`, and which took 28 min 58 s on 8 cores. "Extracted" means the whole
+The figures below are from the `.ci/run` of commit ad85489 on a fresh clone, whose `signoff run` ended in SIGNOFF OPEN
+for `signoff/daybreak.toml` and SIGNOFF PASS for `signoff/core.toml`, and which took 21 min 46 s on 8 cores with
+nothing else running (benches notes, "CI's cost"). "Extracted" means the whole
 macro with the extracted core inside and every other block as schematic, "schematic" a block bench that holds no
 drawn block. A blank cell is a corner at which that row is not judged. They are not a sign-off.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|
-| Tuned -3 dB corner | 235 to 265 kHz | 252.11 kHz (code 12) | 236.79 kHz (code 8) | 263.30 kHz (code 18) | `tuned` | extracted |
+| Tuned -3 dB corner | 235 to 265 kHz | 252.10 kHz (code 12) | 236.79 kHz (code 8) | 263.30 kHz (code 18) | `tuned` | extracted |
 | Passband gain at 10 kHz | 19.5 to 20.5 dB | 20.02 dB | | | `tuned` | extracted |
-| Held ramp against VREF1 at the locked code | -1 mV at most | -2.67 mV | | | `tuned` | extracted |
+| Held ramp against VREF1 at the locked code | -1 mV at most | -2.69 mV | | | `tuned` | extracted |
 | Held ramp against VREF1 at the code above | 1 mV at least | +2.31 mV | | | `tuned` | extracted |
 | Tuned corner, VCM through 200 ohm and 20 pF | 235 to 265 kHz | | 236.29 kHz | | `tuned_vcm` | extracted |
 | Tuned corner, VCM through 200 ohm and 10 nF | 235 to 265 kHz | | 237.73 kHz | | `tuned_vcm` | extracted |
-| Wake-up to locked and settled within 1% | 25 us | 12.06 us | 11.15 us | 8.09 us | `wake` | extracted |
+| Wake-up to locked and settled within 1% | 25 us | 12.06 us | 11.15 us | 8.085 us | `wake` | extracted |
 | Code after a PD pulse and a tune cut short, against the first lock | 0 codes | 0 | 0 | 0 | `wake` | extracted |
 | Clock edges reaching the logic while PD is high | 0 edges | 0 | 0 | 0 | `wake` | extracted |
 | Power-down current, analog and logic leakage | 2 uA | | | 1.08 uA | `powerdown` | extracted |

@@ -116,8 +116,14 @@ time on a loaded machine. The wake-up bench at ss_cold stays the longest, at abo
 The first sign-off run with the extracted core (commit ed607da) failed `wake` at tt and ss_cold with "the record
 ends before it settles". The slave banks take the locked code at the lock, and the filter rings after that step
 with a period of about 5 us. The record kept only 2 us after the last lock, and at tt VOUT was still 10 mV off its
-DC value (0.7037 V) at the end, against a band of 7 mV. The record now keeps 8 us after the last lock. On the
+DC value (0.7037 V) at the end, against a band of 7 mV. The record then kept 8 us after the last lock. On the
 schematic the same step had settled inside 2 us, so the shorter record had passed there.
+
+Since commit ad85489 the record keeps 5 us after the last lock, and the bench fails where VOUT lies more than half
+the 1% band off its settled value anywhere in the record's last microsecond (`end_band_share`). In the `.ci/run` of
+that commit (extracted core) the share read 0.274 at tt, 0.087 at ss_cold and 0.199 at ff_hot, and the wake-up
+times 12.06, 11.15 and 8.085 us, against 12.06, 11.15 and 8.09 us with the 8 us record (`.ci/run` of commit
+1676185).
 
 ## Sign-off time with the extracted core
 
@@ -201,3 +207,91 @@ commit abfef05 took 27 min 19 s on 8 cores with nothing else running, within the
 With the master's junction make-up MIMs, `.ci/run` on a fresh clone of commit 1676185 took 28 min 58 s on 8 cores
 with nothing else running, of which the macro's spec check took 1545 s. That is within the 30 minutes CI allows,
 with about a minute to spare; the next bench added to CI must come with a shorter one.
+
+## CI's cost
+
+`.ci/run` on a fresh clone of commit ad85489, with an empty HOME on 8 cores and nothing else running, took
+21 min 46 s (1306 s), against 32 min 7 s for commit 100baeb. The macro's spec check took 1270 s, the core's
+sign-off ended SIGNOFF PASS about 3 min in, the macro's SIGNOFF OPEN with only the model issue's rows open, and
+116 tests passed. The simulations of the macro's spec check took 150.9 core-minutes, against 217; with the
+core's spec check (6.7) and its layout checks (under 0.5) all of sign-off took about 158 core-minutes. The 25 min
+is met; the 150 core-minutes is not, by about 8 (see "Tried and left out" below).
+
+Each figure is the span from the first to the last file written in each run folder under
+`build/signoff/daybreak/spec`, summed over a bench's runs. It is wall time under the load of the whole sign-off,
+not the time of a run alone: the typical lock of `tuned` took 294 s alone beside three other ngspice runs
+(deck of this run, rerun in a scratch folder), and 7.7 min in CI. The ss_cold lock alone took 318 s on one
+thread, against the plan's 5 min for a lock, and a core mismatch sample 34 s alone against its 30 s; both stay in
+`signoff/pending` with the 150 core-minutes.
+
+| Bench | Runs | Core-minutes, 100baeb | Longest, 100baeb | Core-minutes, ad85489 | Longest, ad85489 | What changed |
+|---|---|---|---|---|---|---|
+| `wake` | 3 | 73 | 28.5 min at ss_cold | 56.9 | 21.1 min at ss_cold (tt 17.6, ff_hot 18.1) | record keeps 5 us after the last lock, was 8 |
+| `core_mismatch` | 20 | 48 | 131 to 160 s a sample | 14.1 | 35 to 53 s a sample | search over 10 mV in ten halvings on the same 9.8 uV grid, 52 ns strobe transient with a 1 ns step ceiling, `noopiter` |
+| `tuned` | 3 | 25 | 10.2 min at ss_cold | 24.2 | 9.4 min at ss_cold | none |
+| `tuned_vcm` | 2 | 18 | 9.2 min | 15.8 | 7.9 min | none |
+| `stability` | 3 | 16 | 6.3 min | 8.3 | 3.0 min | `noopiter` on the loop gains |
+| `thd` | 1 | 11 | 11.2 min | 9.1 | 9.1 min | none |
+| `power`, `noise` | 2 | 16.5 | 8.4 min | 15.6 | 8.1 min | none |
+| `comparator_threshold` | 3 | 7.5 | 2.6 min | 5.3 | 2.0 min | search as `core_mismatch` |
+| the other benches | 54 | 2 | | 1.7 | 1.0 min (`powerdown`) | none |
+| all | | 217 | | 150.9 | | |
+
+The benches that did not change came out 3% to 17% shorter than in the 100baeb run (`tuned` 25 against 24.2,
+`tuned_vcm` 18 against 15.8), which is how far the load of the other runs moves a span. The cuts that the changes
+themselves made are larger than that: `core_mismatch` 34 core-minutes, `stability` 7.7, `wake` 16 (of which the
+three shorter tails account for about 6 by their share of the record, and the rest lies within what the load
+moves a span), `comparator_threshold` 2.2. The length of the spec check is still set by the wake-up record at ss_cold, which
+starts at once as the fifth run of the list.
+
+`.ci/run` now starts the core's sign-off beside the macro's, where it ran before it, so the core's extraction,
+layout checks and 6 runs share the first minutes with the macro's and no longer wait in front of them.
+
+The same clean-clone run of commit ad85489 on another 8-core host of this workplace, with an 8 MiB shared cache
+against 32 MiB here, took about twice as long a simulation (`tuned` at ss_cold 19.6 min, `thd` 23.1 min), and
+signoff's 30 min time-out stopped all three wake records, so that CI failed. `signoff/daybreak.toml` therefore
+doubles every bench's time-out (`patience = 2`); no bench is otherwise affected.
+
+Every figure of the README's Results table came out the same as in the run of commit 1676185, within the noise of
+each figure: the held ramp at tt read -2.685 mV (-2.69 mV at 1676185; the README had kept -2.67 mV from commit
+abfef05), the wake-up times 12.06, 11.15 and 8.085 us (8.09 us at ff_hot with the 8 us record), and the mismatch
+rows' 3 sigma ranges -1.38 to +1.28 mV, -0.23 to +0.51%, -0.14 to +0.24% and -0.51 to +0.49%.
+
+### Tried and left out
+
+- Splitting the wake-up record so that its first lock and its repeated locks run side by side. The last wake-up
+  depends on the charge that the first lock and the cut tune leave on the floating bank plates and on the
+  integrators: a record of the power-up alone (tree before commit ad85489) woke at tt in 9.90 us against 12.06 us
+  after the PD pulses. The
+  record's last lock needs the whole history before it, so a split saves nothing on the longest run, and a preset
+  of the logic into the state after a lock would be a switch in the product.
+- A shorter tail or a shorter cut tune in the wake-up record. The filter rings for about 5 us after the lock's
+  code change, which is what the 5 us tail covers.
+- `chgtol=1e-13` in the lock deck (default 1e-14), typical lock of commit ad85489 in a scratch folder: 15,328
+  points against 22,619 and 226 s against 294 s, but the held ramp above the code moved from +2.310 to
+  +2.522 mV. The default deck agreed with a run at reltol=1e-4 within 0.003 mV at commit 53ccd88 (Tried and left
+  out above).
+- The logic's output bridges with 0.5 ns edges in place of 0.2 ns, same lock: 22,354 points, and the held ramps
+  moved by 0.16 mV (-2.847 and +2.153 mV).
+- 1 pF on the clock pin behind its 50 ohm: 29,223 points, more than without.
+- Where a lock's points go: in the ss_cold lock of `tuned` (26,524 points over 315 clock periods, 84 a period)
+  68% of the points fall within 2 ns after a clock edge, and the clock's edges run through the clock gate, the
+  logic's bridges and the core's buffers every period. Before the release, with the clock gated, a period costs 30
+  points; during the bias wait 67 and during the steps 94 to 100.
+- `xtrtol=2`, in a typical lock of the tree before commit ad85489: 13% fewer points and the same user time.
+  `xtrtol` of 3 or more moves the held ramps (Tried and left out above).
+- The comparator's trip from the latch's differential voltage at a fixed time, with a secant search in place of
+  ten halvings, which would take a sample's ten strobe transients (28 s of its 34 s alone) to about five. In the
+  first sample at ss_cold (scratch copy of its deck, eight strobes from 2 mV below to 2 mV above the trip), 5 ns
+  after the strobe's edge the latch's XP - XM reads +0.129 mV just above the trip and +0.153 mV just below it: the
+  latch's own imbalance, with about 0.6 mV of XP - XM for each mV of input. Its zero at that time lies about
+  0.23 mV from the decision, so the figure would move unless the voltage is read late in the regeneration, and
+  each sample would need checking against the halvings. Not done; it would save about 5 core-minutes.
+
+### For the model issue
+
+The model's `mismatch` bench runs, for each sample, the core deck and the resistor deck with that sample's draw.
+It should print the core figures that the project's own mismatch rows read today from `core_mismatch`
+(comparator offset, ramp current, master against slave at six codes) beside the tuned corner, so that those rows
+read `mismatch.*` and `core_mismatch` leaves the configuration: the twenty core decks then run once in CI, not
+twice. The agreement lock at tt costs about as much as the typical lock of `tuned` (7.7 core-minutes in this run).
