@@ -184,8 +184,8 @@ covers each case. Where that run is not built yet, or runs at typical only so fa
        value. The core mismatch and comparator searches halve 10 mV around VREF1 in ten steps, on the same
        9.8 uV grid as before, with a shorter strobe transient, and the loop gains skip the failing first Newton
        attempt. ``.ci/run`` runs the macro's and the core's sign-off side by side. No figure moved beyond its
-       numerical noise. Sign-off stays above 150 core-minutes; the benches notes say what was tried and what each change
-       saved.
+       numerical noise. Sign-off is not shown within 150 core-minutes; the benches notes say what was tried
+       and what each change saved.
      - The benches notes ("CI's cost") give each bench's core-minutes from the run folders of the clean-clone
-       ``.ci/run`` of commit ad85489 (21 min 46 s on 8 cores, about 158 core-minutes) against that of commit
-       100baeb, and what was tried and left out.
+       ``.ci/run`` of commit ad85489 (21 min 46 s on 8 cores, about 158 core-minutes) and of commit 4933aba
+       (20 min 7 s, about 142 core-minutes) against that of commit 100baeb, and what was tried and left out.

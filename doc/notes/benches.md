@@ -215,7 +215,8 @@ with about a minute to spare; the next bench added to CI must come with a shorte
 sign-off ended SIGNOFF PASS about 3 min in, the macro's SIGNOFF OPEN with only the model issue's rows open, and
 116 tests passed. The simulations of the macro's spec check took 150.9 core-minutes, against 217; with the
 core's spec check (6.7) and its layout checks (under 0.5) all of sign-off took about 158 core-minutes. The 25 min
-is met; the 150 core-minutes is not, by about 8 (see "Tried and left out" below).
+is met; the 150 core-minutes is not, by about 8 (see "Tried and left out" below, and the second run after the
+table).
 
 Each figure is the span from the first to the last file written in each run folder under
 `build/signoff/daybreak/spec`, summed over a bench's runs. It is wall time under the load of the whole sign-off,
@@ -251,6 +252,14 @@ The same clean-clone run of commit ad85489 on another 8-core host of this workpl
 against 32 MiB here, took about twice as long a simulation (`tuned` at ss_cold 19.6 min, `thd` 23.1 min), and
 signoff's 30 min time-out stopped all three wake records, so that CI failed. `signoff/daybreak.toml` therefore
 doubles every bench's time-out (`patience = 2`); no bench is otherwise affected.
+
+A second clean-clone `.ci/run`, of commit 4933aba (the notes and the time-outs changed, no bench), took 20 min 7 s
+(1207 s), of which the macro's spec check took 1171 s. Its spans: `wake` 51.6 (19.5 min at ss_cold), `tuned` 18.3,
+`tuned_vcm` 15.6, `core_mismatch` 14.7, `thd` 8.9, `stability` 8.3, `power` 6.2, `noise` 5.7,
+`comparator_threshold` 5.5, the others 1.6, in all 136.4 core-minutes in the macro's spec check and 5.6 in the
+core's, so about 142 for all of sign-off. Every figure it printed was that of the ad85489 run. The two runs, of the
+same benches, differ by 16 core-minutes (`tuned` alone by 6), and lie on either side of 150, so the 150 is not
+shown to hold and stays in `signoff/pending`.
 
 Every figure of the README's Results table came out the same as in the run of commit 1676185, within the noise of
 each figure: the held ramp at tt read -2.685 mV (-2.69 mV at 1676185; the README had kept -2.67 mV from commit
