@@ -73,21 +73,28 @@ alter vint dc = $supply
 alter vvc dc = 0.5
 op
 let ramp_error_pct = (v(xcore.xtune.src) / v(vref2) - 1) * 100
-print ramp_error_pct
+let ramp_ua = i(vvc) * 1e6
+print ramp_error_pct ramp_ua
 destroy all
 
 * MASTER AGAINST SLAVE
-let codes = vector(6)
+* The first six codes set the bank figures. Codes 1, 2, 4 and 8 complete the bits, so that the model
+* can take both banks bit by bit.
+let codes = vector(10)
 let codes[0] = 0
 let codes[1] = 9
 let codes[2] = 15
 let codes[3] = 16
 let codes[4] = 24
 let codes[5] = 31
-let cm = vector(6)
-let cs = vector(6)
+let codes[6] = 1
+let codes[7] = 2
+let codes[8] = 4
+let codes[9] = 8
+let cm = vector(10)
+let cs = vector(10)
 let k = 0
-while k < 6
+while k < 10
   let code = codes[k]
   let b = 0
   while b < 5
@@ -106,12 +113,16 @@ while k < 6
   alter @vvc[acmag] = 0
   ac lin 1 100k 100k
   let cs[k] = imag(i(vvg)) / (2 * pi * 100k)
+  let cm_ff = cm[k] * 1e15
+  let cs_ff = cs[k] * 1e15
+  echo "cm_ff_$&code = $&cm_ff"
+  echo "cs_ff_$&code = $&cs_ff"
   let k = k + 1
 end
-let diff = cs - cm
+let diff = cs[0,5] - cm[0,5]
 let offset = mean(diff)
-let ratio = cm / cs
-let bank = (diff - offset) / cs * 100
+let ratio = cm[0,5] / cs[0,5]
+let bank = (diff - offset) / cs[0,5] * 100
 let ratio0 = ratio[0]
 let ratio9 = ratio[1]
 let ratio15 = ratio[2]
@@ -128,6 +139,10 @@ print ratio0 ratio9 ratio15 ratio16 ratio24 ratio31
 print bank0_pct bank9_pct bank15_pct bank16_pct bank24_pct bank31_pct
 
 * COMPARATOR OFFSET, VC HELD AT 0.4 V ON THE MASTER AT CODE 9
+* The model's nominal decks set core_caps_only and stop here.
+if $?core_caps_only
+  quit
+end
 * Bisection on VREF1's source over 10 mV in ten halvings, the same 9.8 uV steps as twelve halvings of
 * 40 mV. Each run keeps this sample's draw. Every vector the loop carries lives in the const plot, since
 * each tran makes a plot of its own. The decision is read with the strobe still high, from the SR latch.

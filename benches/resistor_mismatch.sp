@@ -1,6 +1,6 @@
 Rn against int1's R1 lines, kit rppd mismatch
 * Rn as in the tuner: four strings of sixteen segments, 0.5 um by 16.14 um
-* R1D and R1A as in the ladder: twelve segments each, 0.5 um by 16.48 um
+* R1D and R1A as in the ladder: twelve segments each, 0.5 um by 17.98 um
 Vdd vdd 0 {vdd}
 
 * RN, SOURCE AT VREF2
@@ -76,38 +76,38 @@ Vo1 o1 0 0.65
 Va a 0 0.65
 Vvg vg1 0 0.6
 Vr1dsense o1 r1d_0 0
-Xr1ds0 r1d_0 r1d_1 0 rppd w=0.5u l=16.48u b=0 m=1
-Xr1ds1 r1d_1 r1d_2 0 rppd w=0.5u l=16.48u b=0 m=1
-Xr1ds2 r1d_2 r1d_3 0 rppd w=0.5u l=16.48u b=0 m=1
-Xr1ds3 r1d_3 r1d_4 0 rppd w=0.5u l=16.48u b=0 m=1
-Xr1ds4 r1d_4 r1d_5 0 rppd w=0.5u l=16.48u b=0 m=1
-Xr1ds5 r1d_5 r1d_6 0 rppd w=0.5u l=16.48u b=0 m=1
-Xr1ds6 r1d_6 r1d_7 0 rppd w=0.5u l=16.48u b=0 m=1
-Xr1ds7 r1d_7 r1d_8 0 rppd w=0.5u l=16.48u b=0 m=1
-Xr1ds8 r1d_8 r1d_9 0 rppd w=0.5u l=16.48u b=0 m=1
-Xr1ds9 r1d_9 r1d_10 0 rppd w=0.5u l=16.48u b=0 m=1
-Xr1ds10 r1d_10 r1d_11 0 rppd w=0.5u l=16.48u b=0 m=1
-Xr1ds11 r1d_11 vg1 0 rppd w=0.5u l=16.48u b=0 m=1
+Xr1ds0 r1d_0 r1d_1 0 rppd w=0.5u l=17.98u b=0 m=1
+Xr1ds1 r1d_1 r1d_2 0 rppd w=0.5u l=17.98u b=0 m=1
+Xr1ds2 r1d_2 r1d_3 0 rppd w=0.5u l=17.98u b=0 m=1
+Xr1ds3 r1d_3 r1d_4 0 rppd w=0.5u l=17.98u b=0 m=1
+Xr1ds4 r1d_4 r1d_5 0 rppd w=0.5u l=17.98u b=0 m=1
+Xr1ds5 r1d_5 r1d_6 0 rppd w=0.5u l=17.98u b=0 m=1
+Xr1ds6 r1d_6 r1d_7 0 rppd w=0.5u l=17.98u b=0 m=1
+Xr1ds7 r1d_7 r1d_8 0 rppd w=0.5u l=17.98u b=0 m=1
+Xr1ds8 r1d_8 r1d_9 0 rppd w=0.5u l=17.98u b=0 m=1
+Xr1ds9 r1d_9 r1d_10 0 rppd w=0.5u l=17.98u b=0 m=1
+Xr1ds10 r1d_10 r1d_11 0 rppd w=0.5u l=17.98u b=0 m=1
+Xr1ds11 r1d_11 vg1 0 rppd w=0.5u l=17.98u b=0 m=1
 Vr1asense a r1a_0 0
-Xr1as0 r1a_0 r1a_1 0 rppd w=0.5u l=16.48u b=0 m=1
-Xr1as1 r1a_1 r1a_2 0 rppd w=0.5u l=16.48u b=0 m=1
-Xr1as2 r1a_2 r1a_3 0 rppd w=0.5u l=16.48u b=0 m=1
-Xr1as3 r1a_3 r1a_4 0 rppd w=0.5u l=16.48u b=0 m=1
-Xr1as4 r1a_4 r1a_5 0 rppd w=0.5u l=16.48u b=0 m=1
-Xr1as5 r1a_5 r1a_6 0 rppd w=0.5u l=16.48u b=0 m=1
-Xr1as6 r1a_6 r1a_7 0 rppd w=0.5u l=16.48u b=0 m=1
-Xr1as7 r1a_7 r1a_8 0 rppd w=0.5u l=16.48u b=0 m=1
-Xr1as8 r1a_8 r1a_9 0 rppd w=0.5u l=16.48u b=0 m=1
-Xr1as9 r1a_9 r1a_10 0 rppd w=0.5u l=16.48u b=0 m=1
-Xr1as10 r1a_10 r1a_11 0 rppd w=0.5u l=16.48u b=0 m=1
-Xr1as11 r1a_11 vg1 0 rppd w=0.5u l=16.48u b=0 m=1
+Xr1as0 r1a_0 r1a_1 0 rppd w=0.5u l=17.98u b=0 m=1
+Xr1as1 r1a_1 r1a_2 0 rppd w=0.5u l=17.98u b=0 m=1
+Xr1as2 r1a_2 r1a_3 0 rppd w=0.5u l=17.98u b=0 m=1
+Xr1as3 r1a_3 r1a_4 0 rppd w=0.5u l=17.98u b=0 m=1
+Xr1as4 r1a_4 r1a_5 0 rppd w=0.5u l=17.98u b=0 m=1
+Xr1as5 r1a_5 r1a_6 0 rppd w=0.5u l=17.98u b=0 m=1
+Xr1as6 r1a_6 r1a_7 0 rppd w=0.5u l=17.98u b=0 m=1
+Xr1as7 r1a_7 r1a_8 0 rppd w=0.5u l=17.98u b=0 m=1
+Xr1as8 r1a_8 r1a_9 0 rppd w=0.5u l=17.98u b=0 m=1
+Xr1as9 r1a_9 r1a_10 0 rppd w=0.5u l=17.98u b=0 m=1
+Xr1as10 r1a_10 r1a_11 0 rppd w=0.5u l=17.98u b=0 m=1
+Xr1as11 r1a_11 vg1 0 rppd w=0.5u l=17.98u b=0 m=1
 
 * NOMINAL SEGMENTS
 * mm_ok=0 takes these two out of the draw, so the ratio is held against the same corner's nominal.
 Vnn nn 0 0.2112
 Xnn nn 0 0 rppd w=0.5u l=16.14u b=0 m=1 mm_ok=0
 Vn1 n1 0 0.65
-Xn1 n1 vg1 0 rppd w=0.5u l=16.48u b=0 m=1 mm_ok=0
+Xn1 n1 vg1 0 rppd w=0.5u l=17.98u b=0 m=1 mm_ok=0
 
 .control
 op
@@ -124,6 +124,8 @@ let rn_r1a_pct = ((rn / r1a) / (rn_nominal / r1_nominal) - 1) * 100
 let rn_r1_pct = ((rn / ((r1d + r1a) / 2)) / (rn_nominal / r1_nominal) - 1) * 100
 let rn_kohm = rn / 1000
 let r1_kohm = (r1d + r1a) / 2000
-print rn_kohm r1_kohm rn_pct r1d_pct r1a_pct rn_r1d_pct rn_r1a_pct rn_r1_pct
+let rn_nominal_kohm = rn_nominal / 1000
+let r1_nominal_kohm = r1_nominal / 1000
+print rn_kohm r1_kohm rn_nominal_kohm r1_nominal_kohm rn_pct r1d_pct r1a_pct rn_r1d_pct rn_r1a_pct rn_r1_pct
 .endc
 .end
