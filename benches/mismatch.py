@@ -12,13 +12,15 @@ def main():
     # NOMINAL FIGURES OF THE CORNER
     plain = model.nominal(corner)
     nominal_core = model.core_figures(plain, "nominal_core", caps_only=True)
+    nominal_resistors = model.resistor_figures(plain, "nominal_resistors")
     opamp = model.opamp_figures(plain, "opamp")
 
     # THE SAMPLE'S DRAW
     core = model.core_figures(corner, "core")
     resistors = model.resistor_figures(corner, "resistors")
 
-    nominal = model.parameters(dict(nominal_core, offset_mv=0.0), resistors, opamp)
+    # the mm_ok=0 segments of a drawn header read 0.1 % off the plain corner's, so the factor takes the plain deck
+    nominal = model.parameters(dict(nominal_core, offset_mv=0.0), nominal_resistors, opamp)
     params = model.parameters(core, resistors, opamp, drawn=True)
     params["k_filter"] = model.filter_factor(plain, image, nominal)
     result = model.wake(image, corner.folder, params)
