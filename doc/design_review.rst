@@ -89,13 +89,16 @@ covers each case. Where that run is not built yet, or runs at typical only so fa
      - Mismatch budgeted at 2.5 sigma holds all 20 samples only about 78% of the time.
      - moderate
      - Mismatch budgeted at 3 sigma.
-     - Rows on 3 sigma of 20 samples at ss_cold for each mismatch source (``core_mismatch``,
-       ``resistor_mismatch``); ``mismatch_corner`` itself is still to come with the model.
+     - Rows on 3 sigma of 20 samples at ss_cold for each mismatch source, and ``mismatch_corner``: every one of
+       the 20 samples, the model fed by that sample's core and resistor decks, from 236.00 to 243.61 kHz
+       (``mismatch``, ``signoff sim`` at commit ce0c759).
    * - R14
      - A fault aimed at the mismatch row would rerun it at every corner and stretch CI.
      - moderate
      - Faults aim at short rows.
-     - CI's log of ``signoff run``; no fault is planted yet.
+     - The mismatch row is no fault's target. The circuit faults aim at ``bank_flatness`` (a schematic bank
+       deck) and ``model_spread`` (one corner, about 1.5 core-minutes), the logic fault at ``logic_bench``
+       (about a second).
    * - C1
      - The tuned-corner bench locks only the schematic core, so extra extracted capacitance on VC could move the
        real lock by two codes unseen.
@@ -133,7 +136,11 @@ covers each case. Where that run is not built yet, or runs at typical only so fa
        small MIM from the plate to VC (``XCJ0`` to ``XCJ4``), so the schematic master holds ``bank_match`` too,
        and the strips were narrowed to make up only the wiring.
      - ``core_tracking`` over codes 0, 9, 15, 16, 24 and 31, including the carry from 15 to 16, on the extracted
-       core at every corner.
+       core at every corner. The model takes the master bit by bit from the core deck at codes 0, 1, 2, 4, 8 and
+       16; at tt its sum misses the measured master by 0.3% at code 31 and less elsewhere. With bits 3 and 4
+       crossed at the master (the planted ``master_bits_crossed`` fault) the model's spread reads 20.3% against
+       3.4% (``spread``, tt, ``signoff sim`` at commit c5b64a2, and on a patched copy of the tree just before
+       it).
    * - D3
      - Magic writes wiring as plain capacitors, which stay put at the cap corners while the MIM moves by 10%.
      - moderate
@@ -151,13 +158,18 @@ covers each case. Where that run is not built yet, or runs at typical only so fa
      - serious
      - Short transistor decks give, with one draw each, the comparator offset, the master against the slave at
        six codes and the ramp current (``core_mismatch``), and Rn against R1 (``resistor_mismatch``).
-     - Rows on the 3-sigma of each figure over 20 samples at ss_cold. The model that takes them per sample is
-       still to come.
+     - Rows on the 3-sigma of each figure over 20 samples at ss_cold, and ``mismatch_corner``: the ``mismatch``
+       bench runs both decks on each sample, prints the four figures beside the model's corner, and feeds the
+       model with the sample's offset, ramp current, banks, Rn and R1. At ss_cold the 20 samples lock at codes 7
+       and 8, from 236.00 to 243.61 kHz (``signoff sim`` at commit ce0c759).
    * - D5
      - A model with only the integrators' finite bandwidth puts the typical corner 3.2% below the transistors.
      - serious
      - The model takes a filter-error factor from a held-code AC of the transistor ladder against the ideal one.
-     - Still to come with the model (``model_corner``).
+     - ``model_corner`` at tt, with the factor taken at code 16 and the lock at code 12: the model gives
+       251.17 kHz against 252.10 kHz on transistors, 0.37% (``agreement``, ``signoff sim`` at commit c5b64a2).
+       The factor is printed by every model bench: 1.0314 at tt, 1.0246 at ss_cold and
+       1.0369 at ff_hot.
    * - D6
      - A trim MIM below the kit's smallest size could come out of a re-trim.
      - minor

@@ -8,7 +8,7 @@ module daybreak_model;
     localparam int LIMIT_CLOCKS = 600;
     localparam real TARGET_KHZ = 250.0;
 
-    real f_clk, period_ns, vcm, vref1, vref2, rn, eps_i, offset;
+    real f_clk, period_ns;
 
     logic       clk = 1'b0;
     logic       pd = 1'b1;
@@ -43,17 +43,11 @@ module daybreak_model;
     // A four-clock window from VCM, against VREF1 in mV, as the transistor bench reads it.
     function automatic real held_mv(int code);
         real window_s = 4.0 / f_clk;
-        return (vcm - vref2 * (1.0 + eps_i) * window_s / (rn * tuner.master_f(code[4:0])) - vref1) * 1e3;
+        return (tuner.vcm - tuner.ramp_current_a() * window_s / tuner.master_f(code[4:0]) - tuner.vref1) * 1e3;
     endfunction
 
     initial begin
         f_clk     = daybreak_params::get("f_clk_hz");
-        vcm       = daybreak_params::get("vcm_v");
-        vref1     = daybreak_params::get("vref1_v");
-        vref2     = daybreak_params::get("vref2_v");
-        rn        = daybreak_params::get("rn_ohm");
-        eps_i     = daybreak_params::get("eps_i");
-        offset    = daybreak_params::get("offset_v");
         period_ns = 1e9 / f_clk;
         forever #(period_ns / 2.0) clk = ~clk;
     end

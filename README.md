@@ -8,9 +8,11 @@ core supply over 1.08 to 1.32 V and from -40 to 85 C.
 
 The whole macro exists on transistors, and its core (tuner, comparator, master bank and int1's slave bank) is
 drawn on the kit's PCells by `scripts/draw_core.py`, extracted, and simulated inside the macro by every bench of
-the macro. The rest of the macro is simulated as schematics with estimated wire loads. The real-number model, the
-logic's flow and the datasheet are still to come. `signoff/pending` lists every row and part that is not met or
-not built.
+the macro. The rest of the macro is simulated as schematics with estimated wire loads. A real-number
+SystemVerilog model of the lock and the ladder, fed from block decks at each corner, carries the mismatch, spread
+and yield figures, and the logic goes through the kit's OpenROAD flow. The datasheet (doc/datasheet.md) gives
+every figure with its corner, its source and its run. `signoff/pending` lists every row and part that is not met
+or not built.
 
 ![Drawn core](doc/layout_core.png)
 
@@ -53,6 +55,7 @@ the same cap_cmim sub-units as the master, so the filter's time constants follow
 | `daybreak_analog` | cells/daybreak_analog.spice | every analog block |
 | `daybreak` | cells/daybreak.spice | `daybreak_analog` and the logic through d_cosim |
 | `daybreak_ctrl` | rtl/daybreak_ctrl.sv | divider, counter, hold, code register, wake sequencing |
+| `daybreak_model` | model/*.sv | real-number model: ramp and comparator, the controller's RTL, the ladder's corner |
 
 ## Ports
 
@@ -97,64 +100,80 @@ start a wake-up. Flops powered up with PD low start in arbitrary states and may 
 
 ## Results
 
-The figures below are from the `.ci/run` of commit ad85489 on a fresh clone, whose `signoff run` ended in SIGNOFF OPEN
-for `signoff/daybreak.toml` and SIGNOFF PASS for `signoff/core.toml`, and which took 21 min 46 s on 8 cores with
-nothing else running (benches notes, "CI's cost"). "Extracted" means the whole
-macro with the extracted core inside and every other block as schematic, "schematic" a block bench that holds no
-drawn block. A blank cell is a corner at which that row is not judged. They are not a sign-off.
+The figures below agree with the datasheet, which names the same runs. Run A is the clean-clone `.ci/run` of
+commit d9c77cc, whose `signoff run` ended in SIGNOFF OPEN for `signoff/daybreak.toml` and SIGNOFF PASS for
+`signoff/core.toml`; the circuits and their benches have not changed since. Run B is `signoff sim` of the model's
+and the logic's benches at commit c5b64a2, and run C `signoff sim` of `mismatch` at commit ce0c759. "Extracted" means the whole macro with the extracted core inside and
+every other block as schematic, "schematic" a block bench that holds no drawn block, and "model" the real-number
+model on block decks of the extracted core. A blank cell is a corner at which that row is not judged. They are
+not a sign-off.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench | Source |
-|---|---|---|---|---|---|---|
-| Tuned -3 dB corner | 235 to 265 kHz | 252.10 kHz (code 12) | 236.79 kHz (code 8) | 263.30 kHz (code 18) | `tuned` | extracted |
-| Passband gain at 10 kHz | 19.5 to 20.5 dB | 20.02 dB | | | `tuned` | extracted |
-| Held ramp against VREF1 at the locked code | -1 mV at most | -2.69 mV | | | `tuned` | extracted |
-| Held ramp against VREF1 at the code above | 1 mV at least | +2.31 mV | | | `tuned` | extracted |
-| Tuned corner, VCM through 200 ohm and 20 pF | 235 to 265 kHz | | 236.29 kHz | | `tuned_vcm` | extracted |
-| Tuned corner, VCM through 200 ohm and 10 nF | 235 to 265 kHz | | 237.73 kHz | | `tuned_vcm` | extracted |
-| Wake-up to locked and settled within 1% | 25 us | 12.06 us | 11.15 us | 8.085 us | `wake` | extracted |
-| Code after a PD pulse and a tune cut short, against the first lock | 0 codes | 0 | 0 | 0 | `wake` | extracted |
-| Clock edges reaching the logic while PD is high | 0 edges | 0 | 0 | 0 | `wake` | extracted |
-| Power-down current, analog and logic leakage | 2 uA | | | 1.08 uA | `powerdown` | extracted |
-| Locked power | 1.2 mW | 0.790 mW | | | `power` | extracted |
-| Input-referred noise, 1 kHz to 250 kHz, at 85 C (estimate from .noise) | 40 uVrms | 27.5 uVrms | | | `noise` | extracted |
-| THD at 300 mVpp output, 20 kHz | -50 dB | | -80.3 dB | | `thd` | extracted |
-| Filter phase margin, worst loop, codes 0 and 31 | 55 deg | 73.5 deg | 77.0 deg | 71.6 deg | `stability` | extracted |
-| Reference loop phase margin | 55 deg | 63.5 deg | 66.9 deg | 59.2 deg | `stability` | extracted |
-| Bias start-up | 3 us | 0.25 us | 0.41 us | 0.17 us | `startup` | schematic |
-| Ramp current against VREF2/Rn | 0.2% | +0.098% | +0.152% | +0.035% | `reference` | schematic |
-| VC residual after one clock of reset, code 31 | 0.5 mV | 0.009 mV | 0.074 mV | 0.054 mV | `reference` | schematic |
-| Master against slave bank, spread over codes | 0.3% | 0.010% | 0.270% | 0.282% | `bank_match` | schematic |
-| Comparator trip shift, VC floating against stiff | 0.5 mV | 0.074 mV | 0.059 mV | 0.270 mV | `comparator_threshold` | schematic |
-| Slave bit switch Ron times C, worst bit | 2 ns | 0.77 ns | 1.85 ns | 0.54 ns | `switch_rc` | schematic |
-| Outputs unknown after reset (Icarus) | 0 | 0 | | | `logicreset` | RTL |
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Source | Run |
+|---|---|---|---|---|---|---|---|
+| Tuned -3 dB corner | 235 to 265 kHz | 252.10 kHz (code 12) | 236.79 kHz (code 8) | 263.30 kHz (code 18) | `tuned` | extracted | A |
+| Passband gain at 10 kHz | 19.5 to 20.5 dB | 20.02 dB | | | `tuned` | extracted | A |
+| Held ramp against VREF1 at the locked code | -1 mV at most | -2.69 mV | | | `tuned` | extracted | A |
+| Held ramp against VREF1 at the code above | 1 mV at least | +2.31 mV | | | `tuned` | extracted | A |
+| Tuned corner, VCM through 200 ohm and 20 pF | 235 to 265 kHz | | 236.29 kHz | | `tuned_vcm` | extracted | A |
+| Tuned corner, VCM through 200 ohm and 10 nF | 235 to 265 kHz | | 237.73 kHz | | `tuned_vcm` | extracted | A |
+| Wake-up to locked and settled within 1% | 25 us | 12.06 us | 11.15 us | 8.085 us | `wake` | extracted | A |
+| Code after a PD pulse and a tune cut short, against the first lock | 0 codes | 0 | 0 | 0 | `wake` | extracted | A |
+| Clock edges reaching the logic while PD is high | 0 edges | 0 | 0 | 0 | `wake` | extracted | A |
+| Tuned corner of every mismatch sample, 20 samples | 235 to 265 kHz | | 236.00 to 243.61 kHz | | `mismatch` | model | C |
+| Yield of 1,000 model samples within 6% (stretch) | 99% | 100% (251.17 kHz) | 100% (237.04 to 243.91 kHz) | 100% (257.28 to 263.40 kHz) | `yield` | model | B |
+| Power-down current, analog and logic leakage | 2 uA | | | 1.08 uA | `powerdown` | extracted | A |
+| Locked power | 1.2 mW | 0.790 mW | | | `power` | extracted | A |
+| Input-referred noise, 1 kHz to 250 kHz, at 85 C (estimate from .noise) | 40 uVrms | 27.5 uVrms | | | `noise` | extracted | A |
+| THD at 300 mVpp output, 20 kHz | -50 dB | | -80.3 dB | | `thd` | extracted | A |
+| Filter phase margin, worst loop, codes 0 and 31 | 55 deg | 73.5 deg | 77.0 deg | 71.6 deg | `stability` | extracted | A |
+| Reference loop phase margin | 55 deg | 63.5 deg | 66.9 deg | 59.2 deg | `stability` | extracted | A |
+| Bias start-up | 3 us | 0.25 us | 0.41 us | 0.17 us | `startup` | schematic | A |
+| Locked code, model against transistors | 1 code | 0 | | | `agreement` | model, extracted | B |
+| Tuned corner, model against transistors | 1.5% | 0.37% | | | `agreement` | model, extracted | B |
+| Worst corner error of the model over a 25% R·C spread | 6% | 3.45% (codes 4 to 25) | | | `spread` | model | B |
+| Self-checking logic bench around the model | 0 failures | 0 | | | `logicbench` | RTL, model | B |
+| Outputs unknown after reset (Icarus) | 0 | 0 | | | `logicreset` | RTL | A |
+| Worst setup slack, slow and fast Liberty, 5% derate | 0 ns | 26.70 ns | | | `flow` | flow | B |
+| Worst hold slack, slow and fast Liberty, 5% derate | 0 ns | 0.114 ns | | | `flow` | flow | B |
+| Detailed-route violations of the logic | 0 | 0 | | | `flow` | flow | B |
+| Ramp current against VREF2/Rn | 0.2% | +0.098% | +0.152% | +0.035% | `reference` | schematic | A |
+| VC residual after one clock of reset, code 31 | 0.5 mV | 0.009 mV | 0.074 mV | 0.054 mV | `reference` | schematic | A |
+| Master against slave bank, spread over codes | 0.3% | 0.010% | 0.270% | 0.282% | `bank_match` | schematic | A |
+| Comparator trip shift, VC floating against stiff | 0.5 mV | 0.074 mV | 0.059 mV | 0.270 mV | `comparator_threshold` | schematic | A |
+| Slave bit switch Ron times C, worst bit | 2 ns | 0.77 ns | 1.85 ns | 0.54 ns | `switch_rc` | schematic | A |
 
-The mismatch rows run 20 fixed-seed samples at ss_cold and judge 3 sigma about the mean of each figure:
+The mismatch rows run 20 fixed-seed samples at ss_cold and judge 3 sigma about the mean of each figure. The
+`mismatch` bench runs the core and resistor decks on each sample and prints their figures beside the model's
+corner (run C):
 
-| Row | Bound | 3 sigma range | Bench | Source |
+| Row | Bound | 3 sigma range | Deck | Source |
 |---|---|---|---|---|
 | Comparator offset with its preamplifier | 1.5 mV | -1.38 to +1.28 mV | `core_mismatch` | extracted core |
 | Ramp current against VREF2/Rn | 0.71% | -0.23 to +0.51% | `core_mismatch` | extracted core |
 | Master against slave, codes 0 to 31, worst (mean over codes removed) | 0.45% | -0.14 to +0.24% | `core_mismatch` | extracted core |
-| Rn against int1's R1 lines | 0.6% | -0.51 to +0.49% | `resistor_mismatch` | schematic |
+| Rn against int1's R1 lines | 0.6% | -0.50 to +0.48% | `resistor_mismatch` | schematic |
+
+The filter's DC offset is not trimmed: over 20 mismatch samples at tt with code 12 held, VOUT sits +1.03 mV
+above VCM on average with a sigma of 13.05 mV, or +0.10 mV and 1.31 mV at the input (`signoff sim` of `dc_offset`
+with 20 samples, as `make dc-offset` runs it, at commit c5b64a2, extracted core).
 
 The drawn core alone (`signoff run signoff/core.toml` in the same run) has zero DRC errors in the kit's deck, an
 LVS match, `core_tracking` (the master against int1's slave bank over codes 0, 9, 15, 16, 24 and 31, mean
 removed) at 0.135%, 0.197% and 0.211% at tt, ss_cold and ff_hot against 0.5%, and the extracted comparator's own
 offset within 0.5 mV (-0.022 to +0.022 mV). The core's bounding box is 368 um by 836 um.
 
-Every row that was met before is met. The master bank's bits carry a small MIM each that makes up the
-junctions of their switch and tie, so the schematic bank is flat within 0.3% again (drawn core notes, "Bank
-flatness on the schematic"). `signoff/pending` holds the next issue's work (the model and its rows, the logic's
-bench and flow, the datasheet and their faults) and the `tool:` row on the extracted wiring (design review D3).
-The new MIMs changed the order of the kit's mismatch draws, so the mismatch rows read other samples than
-before (mismatch notes). The design notes "Tuning loop", "Drawn
-core" and "Mismatch decks" give the runs behind these figures.
+Every row of the specification is built and met except the 4% stretch on the tuned corner (ss_cold and
+ff_hot sit 5.3% off 250 kHz). `signoff/pending` holds the plan's CPU figures and the `tool:` row on the
+extracted wiring (design review D3). Four planted faults stand in the configurations: a master bit one unit
+short (`bank_flatness`), a stub left out of the drawn core (the core's LVS), the master's bits 3 and 4 crossed
+(`model_spread`) and a counter that wraps at zero (`logic_bench`). The design notes "Tuning loop", "Drawn core",
+"Mismatch decks", "Real-number model" and "Logic" give the runs behind these figures.
 
 ## Getting started
 
 The project needs ngspice 45 with d_cosim and `vlnggen`, Verilator, Icarus Verilog, Yosys, OpenSTA (`sta`),
-Python 3, a Python with the `klayout` module for the drawing (`$PYTHON_EXE`, `python3` by default), and the IHP
-SG13G2 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command, which judges
+OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` and KLayout, Python 3, a Python with the `klayout`
+module for the drawing (`$PYTHON_EXE`, `python3` by default), and the IHP SG13G2 kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command, which judges
 every figure against the specification's limits in `signoff/daybreak.limits.toml`. Only a run whose last line
 reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`.
@@ -164,8 +183,11 @@ Two commands do all the set-up on a fresh machine:
 ```
 make lock     # builds, wakes and locks the macro at typical, prints the locked code and the tuned corner
 make test     # builds and runs the tests
+make model    # one wake of the real-number model on the design values (PARAMS=FILE for a bench's own)
+make flow     # daybreak_ctrl through the kit's OpenROAD flow into build/flow
 ```
 
 `.ci/run` builds everything (the GDS of the core included), runs `signoff run` on every configuration in
 `signoff/` (`daybreak.toml` for the macro, `core.toml` for the drawn core), prints the pending list and runs
-`make test`. `make crossings`, `make review-runs` and `make mismatch SEED=N` run what CI does not hold.
+`make test`. `make crossings`, `make review-runs`, `make mismatch SEED=N`, `make dc-offset` and `make plots` run what CI does
+not hold; `make plots` draws the datasheet's curves from a run's folder.

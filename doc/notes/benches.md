@@ -304,3 +304,24 @@ It should print the core figures that the project's own mismatch rows read today
 (comparator offset, ramp current, master against slave at six codes) beside the tuned corner, so that those rows
 read `mismatch.*` and `core_mismatch` leaves the configuration: the twenty core decks then run once in CI, not
 twice. The agreement lock at tt costs about as much as the typical lock of `tuned` (7.7 core-minutes in this run).
+
+## The model's benches
+
+The model's benches were timed in one `signoff sim` of `agreement spread mismatch yield flow logicbench` with
+`-j 7` at commit c5b64a2 (9 min 37 s on 8 cores, nothing else running), as the span of each run folder:
+
+| Bench | Runs | Core-minutes | Longest | What a run holds |
+|---|---|---|---|---|
+| `mismatch` | 20 | 25.8 | 84 s a sample | the sample's core deck (about 40 s) and resistor deck, the nominal core deck without the comparator search (10 s), the op-amp deck, the held-code AC at code 16 (9 s), two model runs |
+| `yield` | 3 | 13.7 | 4.8 min at tt | the block decks (about 60 s), five core decks and twenty resistor decks with their own draws, one model run of 1,000 samples (1 s) |
+| `agreement` | 1 | 5.8 | 5.8 min | the block decks and a lock and AC of the macro at tt |
+| `flow` | 1 | 0.9 (two cores, so about 1.8) | 53 s | the OpenROAD flow and two OpenSTA sessions |
+| `spread` | 1 | 1.4 | 82 s | the block decks and 101 model runs |
+| `logicbench` | 1 | 0.02 | 1 s | Icarus |
+
+The project's mismatch rows now read their figures from `mismatch`, so `core_mismatch` (14.7 core-minutes in the
+run of commit d9c77cc) and `resistor_mismatch` no longer run in CI. The net cost is about 34 core-minutes, so
+all of sign-off should take about 180 core-minutes against the 148 of the run of commit d9c77cc. The mismatch
+sample repeats its nominal decks (about 20 s) on each of the 20 samples, because benches share no results. The
+planted `master_bits_crossed` fault reruns `spread` at tt after `make gds` (about 1.5 core-minutes), and
+`wrap_at_zero` reruns `logicbench`.

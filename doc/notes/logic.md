@@ -53,6 +53,42 @@ The smoke bench releases PD at 1 µs, and LOCKED rises on edge 257 after release
 
 ctrl_tb was checked against hand-made faults as well as the wrapping counter: a reset that shares its edge with the window, a strobe two clocks long, a 95-clock bias wait and a counter that keeps running after the lock. Each one was reported.
 
+## Bench around the model
+
+`benches/logicbench.py` compiles `tests/logic/logicbench_tb.sv` with the RTL and the model's `tuner_model`, and
+runs it in Icarus on `model/design.params` (the tuner's design values, not block figures). The testbench scales
+the tuner model's Rn between wakes and checks each lock against the code that the model's ramp asks for,
+computed in the testbench from the same equation. It runs 188 wakes: 149 R·C points a third of the narrowest code
+apart (every code from 0 to 31 is locked at least once), 31 scales midway between code boundaries, a crossing at
+31 and none by 0, and PD asserted in the bias wait, inside a window and after every lock. Every clock is checked
+against the sequence table above. It also checks that no edge of RAMP_INT shares its time with RAMP_RST or
+CMP_CLK, that VC is at VCM whenever a window opens, that the held ramp at each strobe matches the equation within
+1 uV, that MCODE only steps down by one, that nothing moves once locked and that no clock reaches the controller
+while PD is high. A run of more than a million clocks stops with `$fatal` and prints no figure.
+
+On the RTL it makes 291,963 checks with `failures = 0` in about 0.8 s. The planted `tests/faults/wrap_at_zero.patch`
+gives 171 failures, and mutations made by hand in copies (a late RAMP_RST, a 5-clock window, a 95-clock wait, a
+counter that runs on after the lock, a wrong SCODE, RAMP_RST and RAMP_INT on one edge, an ungated clock) were each
+reported.
+
+## Flow
+
+`scripts/flow_logic.sh` takes `daybreak_ctrl` through the kit's stock OpenROAD flow ($FLOW_HOME, platform
+ihp-sg13g2) into build/flow, with CORNERS = slow fast, the kit's slow_1p08V_125C and fast_1p32V_m40C Liberty,
+HOLD_SLACK_MARGIN 0.1 ns, a 38.462 ns clock, a 5% derate and a quarter of the period outside each port. It
+writes its configuration, SDC and hooks under build/flow/config. `benches/flow.py` runs it, then times
+6_final.odb with its SPEF in one OpenROAD session per corner, each with that corner's Liberty alone, and prints
+the worst setup and hold slack over both and the detailed router's violations. The flow's `make lvs` is not used.
+
+| Figure | Slow | Fast | Worst |
+|---|---|---|---|
+| Setup slack | 26.70 ns | 27.84 ns | 26.70 ns |
+| Hold slack | 0.346 ns | 0.114 ns | 0.114 ns |
+| Route violations | | | 0 |
+
+These are from `signoff sim` of `flow` at commit c5b64a2 (139 cells without fillers on a 115 um die, about 50 s
+on two cores). The worst hold path is the CMP_CLK flop to its output port.
+
 ## Problems met
 
 - **$ROOT is not expanded in cells.** signoff replaces $ROOT in the deck and leaves cells/*.spice as written, so d_cosim first looked for a file literally named `$ROOT/...`. We moved the `.model daybreak_ctrl` line into the deck.
@@ -60,3 +96,8 @@ ctrl_tb was checked against hand-made faults as well as the wrapping counter: a 
 - **vlnggen exits 0 on failure.** ngspice returned 0 on a Verilog file with a syntax error, after Verilator had printed its error. build_cosim.sh checks that the library exists and that the log holds no error. It also clears its output folder first, because vlnggen refuses to run beside a generated inputs.h left by an earlier build.
 - **Outputs read 0 at the operating point.** The bridges show 0 on every output in the initial solution, before the first event. Verilator sees PD go from 0 to 1 on its first evaluation, so the reset values appear after about 0.4 ns (ramp_rst high, mcode 31). A bench that judges the first nanosecond must allow for it.
 - **A command bench must read $SIGNOFF_NETLIST.** signoff refuses figures from a command that ignores it. logicreset.py now checks that the cell's d_cosim instance carries the wrapper's 3 inputs and 15 outputs, and fails if it does not.
+- **Detailed routing took 130 s.** A CLK pin on Metal3 sat beside the power ring's via stack on the right edge,
+  and each late pass of the router spent about 20 s on that one spacing error. Pins now go on the top and bottom
+  edges only, and routing takes about 10 s with no violation after four passes.
+- **Clock tree dummy load.** The tree builder balanced a leaf with a dummy cell that drives nothing, which misses
+  Liberty's 1 fF minimum capacitance. The flow now builds the tree without dummy loads.

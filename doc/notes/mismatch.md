@@ -30,7 +30,23 @@ benches notes a single extracted run on a loaded machine. The benches notes ("CI
 
 `resistor_mismatch` types Rn as netlisted in `tuner` and R1D and R1A as netlisted in `leapfrog` (same width,
 length and segment count). Two extra segments carry `mm_ok=0`, the kit's own switch for a nominal device, so
-each ratio is held against its nominal at the same corner.
+each ratio is held against its nominal at the same corner. The deck prints both resistances and their nominal
+values for the model. `tests/test_generated.py` holds the deck's R1 segments to the ladder's.
+
+Since the model landed, the `mismatch` bench runs both decks on every sample, with the model, and the project's
+mismatch rows read their figures from it. The core deck also prints both banks at codes 1, 2, 4 and 8
+(`cm_ff_CODE`, `cs_ff_CODE`, with the six codes above) and the ramp current (`ramp_ua`), and skips the
+comparator search when its control block sets `core_caps_only`. The bank figures still come from the first six
+codes.
+
+## R1 segments of the resistor deck were stale
+
+The resistor deck's R1 lines were 16.48 um segments, while the ladder's have been 17.98 um since the
+pre-distortion was set again for the drawn core. The deck was typed to match the ladder of that time and nothing
+held it there. We found it while taking the model's R1 from this deck, which would have put the model's R1 8%
+under the ladder's. The segments are now 17.98 um, and a test compares them with `cells/leapfrog.spice`. Rn:R1's 3 sigma
+range at ss_cold moved from -0.51 to +0.49% to -0.50 to +0.48% (`signoff sim` of `mismatch`, 20 samples, commit
+c5b64a2), as the longer segments draw a little less.
 
 ## The kit's draws
 
