@@ -77,6 +77,21 @@ let ramp_ua = i(vvc) * 1e6
 print ramp_error_pct ramp_ua
 destroy all
 
+* SLAVE AT CODE 16 ALONE
+* The model's nominal deck for its filter-error factor sets slave_16_only and needs nothing more.
+if $?slave_16_only
+  alter vm0 dc = 0
+  alter vm3 dc = 0
+  alter vm4 dc = $supply
+  alter vs4 dc = $supply
+  alter @vo1[acmag] = 1
+  alter @vvc[acmag] = 0
+  ac lin 1 100k 100k
+  let cs_ff = imag(i(vvg)) / (2 * pi * 100k) * 1e15
+  echo "cs_ff_16 = $&cs_ff"
+  quit
+end
+
 * MASTER AGAINST SLAVE
 * The first six codes set the bank figures. Codes 1, 2, 4 and 8 complete the bits, so that the model
 * can take both banks bit by bit.
@@ -139,10 +154,6 @@ print ratio0 ratio9 ratio15 ratio16 ratio24 ratio31
 print bank0_pct bank9_pct bank15_pct bank16_pct bank24_pct bank31_pct
 
 * COMPARATOR OFFSET, VC HELD AT 0.4 V ON THE MASTER AT CODE 9
-* The model's nominal decks set core_caps_only and stop here.
-if $?core_caps_only
-  quit
-end
 * Bisection on VREF1's source over 10 mV in ten halvings, the same 9.8 uV steps as twelve halvings of
 * 40 mV. Each run keeps this sample's draw. Every vector the loop carries lives in the const plot, since
 * each tran makes a plot of its own. The decision is read with the strobe still high, from the SR latch.

@@ -78,18 +78,28 @@ def nominal(corner):
 
 # BLOCK DECKS
 
-def core_figures(corner, record, caps_only=False):
-    """Both banks at CODES, the ramp current and, unless caps_only, the comparator's offset, from the core deck."""
+def core_deck(corner, *variables):
     text = frontend.edit_deck(CORE_DECK.read_text(), corner, parents=[])
     # the extracted core is flat, so the tuner's source node is xtune_src in it
     if "xtune_src" in corner.netlist.read_text():
         text = text.replace("xcore.xtune.src", "xcore.xtune_src")
-    if caps_only:
-        text = text.replace("\n.control\n", "\n.control\nset core_caps_only\n", 1)
-    log = frontend.run(corner, record, text)
-    names = ["ramp_error_pct", "ramp_ua"] + [f"cm_ff_{code}" for code in CODES] + \
-        [f"cs_ff_{code}" for code in CODES] + ([] if caps_only else ["offset_mv"] + BANK_FIGURES)
+    for variable in variables:
+        text = text.replace("\n.control\n", f"\n.control\nset {variable}\n", 1)
+    return text
+
+
+def core_figures(corner, record):
+    """Both banks at CODES, the ramp current and the comparator's offset, from the core deck."""
+    log = frontend.run(corner, record, core_deck(corner))
+    names = ["ramp_error_pct", "ramp_ua", "offset_mv"] + BANK_FIGURES + [f"cm_ff_{code}" for code in CODES] + \
+        [f"cs_ff_{code}" for code in CODES]
     return frontend.read_values(log, names)
+
+
+def slave_at_factor_code(corner, record):
+    """int1's slave at FACTOR_CODE in F, from the core deck cut short."""
+    log = frontend.run(corner, record, core_deck(corner, "slave_16_only"))
+    return frontend.read_values(log, [f"cs_ff_{FACTOR_CODE}"])[f"cs_ff_{FACTOR_CODE}"] * 1e-15
 
 
 def bank(figures, prefix):
@@ -185,8 +195,11 @@ def ladder_khz(image, folder, params, code, name="ladder"):
     return run_model(image, path, ["ladder_khz"], [f"+ladder_code={code}"])["ladder_khz"]
 
 
-def filter_factor(corner, image, params):
-    """Transistor ladder against the model's ladder, both at FACTOR_CODE."""
+def filter_factor(corner, image, params, slave_f=None):
+    """Transistor ladder against the model's ladder, both at FACTOR_CODE; slave_f, if given, is the slave there."""
+    if slave_f is not None:
+        # FACTOR_CODE sets bit 4 alone, so the slave's fixed part carries the rest
+        params = dict(params, cs0_f=slave_f - params["cs_bit4_f"])
     fc_khz, _ = tuned.corner_and_gain(corner, FACTOR_CODE, record="factor_ac")
     return fc_khz / ladder_khz(image, corner.folder, params, FACTOR_CODE)
 

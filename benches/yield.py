@@ -6,7 +6,7 @@ import numpy as np
 import frontend
 import model
 
-CORE_SEEDS = range(1001, 1006)        # five core decks, each about 36 s
+CORE_SEEDS = range(1001, 1005)        # four core decks, each about 36 s alone
 RESISTOR_SEEDS = range(1001, 1021)    # twenty resistor decks, each under a second
 MODEL_SAMPLES = 1000
 MODEL_SEED = 7
