@@ -319,9 +319,23 @@ The model's benches were timed in one `signoff sim` of `agreement spread mismatc
 | `spread` | 1 | 1.4 | 82 s | the block decks and 101 model runs |
 | `logicbench` | 1 | 0.02 | 1 s | Icarus |
 
-The project's mismatch rows now read their figures from `mismatch`, so `core_mismatch` (14.7 core-minutes in the
-run of commit d9c77cc) and `resistor_mismatch` no longer run in CI. The net cost is about 34 core-minutes, so
-all of sign-off should take about 180 core-minutes against the 148 of the run of commit d9c77cc. The mismatch
-sample repeats its nominal decks (about 20 s) on each of the 20 samples, because benches share no results. The
-planted `master_bits_crossed` fault reruns `spread` at tt after `make gds` (about 1.5 core-minutes), and
-`wrap_at_zero` reruns `logicbench`.
+The project's mismatch rows read their figures from `mismatch`, so `core_mismatch` and `resistor_mismatch` no
+longer run in CI.
+
+The clean-clone `.ci/run` of commit 8a37497 (empty HOME, 8 cores, nothing else running) passed in 29 min 10 s
+(1750 s), with SIGNOFF PASS for both configurations. The macro's spec check took 1633 s and 194.8 core-minutes,
+its faults 74 s, the core's sign-off 148 s beside it. Under that load a mismatch sample took 123 s, of which the
+nominal core deck without the search took 34 s, because each of its 20 AC analyses solves the operating point
+again with gmin stepping. The wake-up record at ss_cold, 23.0 min, still starts first and sets the floor, but the
+mismatch and yield samples that follow the specification's first rows pushed `thd`, `agreement` and the two
+`tuned_vcm` locks (the project's own rows, which start last) to the end at 27.2 min. Two cuts followed:
+
+- The mismatch sample's nominal core deck stops after int1's slave at code 16 (`slave_16_only`), the one figure
+  of it that the filter-error factor needs: 2 s against 34 s. Its 20 samples gave the same corners and factor
+  (`signoff sim` of `mismatch` at commit 1f30301, `-j 7`, 21.0 core-minutes of user time against 22.4 at
+  commit ce0c759 with `-j 6`).
+- `yield` takes its sigmas from four core decks a corner, not five. Its three corners took 10.9 core-minutes of
+  user time with `-j 3` at commit 1f30301, with the same yields.
+
+Replaying the 8a37497 run's own spans in the same order on 8 cores with those two cuts gives a spec check of
+about 25.9 min (26.4 with the first alone).

@@ -49,22 +49,25 @@ agree within 0.01% there.
 - `spread` (tt): the model at Rn and R1 scaled together by 0.75 to 1.25 in 0.5% steps, which crosses every code
   boundary (the least step of C is 1.9%, at code 31). It writes `spread.csv` and prints the worst corner error
   against 250 kHz and the code range.
-- `mismatch` (ss_cold, 20 samples): the nominal figures of the corner (k, the op-amp, the slave at code 16) come
-  from decks whose header has each `_mismatch` section replaced by its plain twin, so they carry no draw. The
+- `mismatch` (ss_cold, 20 samples): the nominal figures of the corner (k, the op-amp, R1 and the slave at code
+  16, for which the core deck stops early) come from decks whose header has each `_mismatch` section replaced by
+  its plain twin, so they carry no draw. The
   sample's own core and resistor decks give the offset, ε_I, both banks and Rn and R1. The model's filter is
   then int1's drawn R1 and slave with the nominal k and op-amp. The bench prints the figures of the project's
   mismatch rows from the same two decks, so those decks run once a sample in CI.
-- `yield` (every corner, stretch): the block figures of the corner, then five core decks and twenty resistor
-  decks with their own draws (seeds 1001 to 1005 and 1001 to 1020). Their sigmas set 1,000 tuner samples (numpy
+- `yield` (every corner, stretch): the block figures of the corner, then four core decks and twenty resistor
+  decks with their own draws (seeds 1001 to 1004 and 1001 to 1020). Their sigmas set 1,000 tuner samples (numpy
   seed 7): the offset and ε_I absolute, the master's fixed part and each bit by the sigma of its ratio to the
   slave's, and Rn by the sigma of Rn:R1. The filter stays at the block figures. So the offset, ε_I and bank
-  sigmas rest on five transistor samples each, and Rn:R1 on twenty.
+  sigmas rest on four transistor samples each, and Rn:R1 on twenty. A sigma from four samples is uncertain by
+  about 40% either way, so the yield is a coarse estimate.
 
 ## Results
 
-From `signoff sim signoff/daybreak.toml agreement spread mismatch yield flow logicbench -j 7` at commit c5b64a2
-(model figures on the extracted core's block decks; the transistor lock and AC are of the macro with the
-extracted core):
+From `signoff sim signoff/daybreak.toml agreement spread mismatch yield flow logicbench -j 7` at commit c5b64a2,
+with the mismatch row from `signoff sim` of `mismatch` at commits ce0c759 and 1f30301 (the same figures) and the
+four-deck yield from `signoff sim` of `yield` at commit 1f30301. Model figures come from the extracted core's
+block decks; the transistor lock and AC are of the macro with the extracted core.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -73,9 +76,10 @@ extracted core):
 | Held ramp against VREF1 at the locked code, model and transistors | -2.79 and -2.69 mV | | |
 | Filter-error factor at code 16 | 1.0314 | 1.0246 | 1.0369 |
 | Spread over R·C from -25% to +25%: worst error, code range | 3.45% at +24%, codes 4 to 25 | | |
-| Mismatch row, 20 samples: codes, corners (commit ce0c759) | | 7 and 8, 236.00 to 243.61 kHz | |
+| Mismatch row, 20 samples: codes, corners (commits ce0c759 and 1f30301) | | 7 and 8, 236.00 to 243.61 kHz | |
 | Yield of 1,000 samples within 6% | 100% (251.17 kHz) | 100% (237.04 to 243.91 kHz) | 100% (257.28 to 263.40 kHz) |
-| Sigmas behind the yield: offset, ramp current, Rn:R1, worst bank bit | 0.47 mV, 0.089%, 0.19%, 0.19% | 0.47 mV, 0.090%, 0.19%, 0.18% | 0.54 mV, 0.089%, 0.19%, 0.19% |
+| Sigmas behind the yield, five core decks: offset, ramp current, Rn:R1, worst bank bit | 0.47 mV, 0.089%, 0.19%, 0.19% | 0.47 mV, 0.090%, 0.19%, 0.18% | 0.54 mV, 0.089%, 0.19%, 0.19% |
+| The same from four core decks (commit 1f30301), with the same yields and corners | 0.53 mV, 0.095%, 0.19%, 0.21% | 0.53 mV, 0.094%, 0.19%, 0.20% | 0.62 mV, 0.097%, 0.19%, 0.22% |
 
 All 1,000 yield samples at tt lock at code 12, so the tuner's mismatch, about 0.5 mV against 2.3 to 2.8 mV from
 the held ramp to either code edge, never moves the typical code. At ss_cold the mismatch row's samples lock at
