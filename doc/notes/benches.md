@@ -299,11 +299,9 @@ rows' 3 sigma ranges -1.38 to +1.28 mV, -0.23 to +0.51%, -0.14 to +0.24% and -0.
 
 ### For the model issue
 
-The model's `mismatch` bench runs, for each sample, the core deck and the resistor deck with that sample's draw.
-It should print the core figures that the project's own mismatch rows read today from `core_mismatch`
-(comparator offset, ramp current, master against slave at six codes) beside the tuned corner, so that those rows
-read `mismatch.*` and `core_mismatch` leaves the configuration: the twenty core decks then run once in CI, not
-twice. The agreement lock at tt costs about as much as the typical lock of `tuned` (7.7 core-minutes in this run).
+The model's `mismatch` bench was to run, for each sample, the core deck and the resistor deck with that sample's
+draw, and print the core figures that the project's own mismatch rows read from `core_mismatch`, so that the
+twenty core decks run once in CI and not twice. It does so (below).
 
 ## The model's benches
 
