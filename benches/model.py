@@ -21,7 +21,7 @@ BITS = frontend.BITS
 TARGET_KHZ = 250.0
 
 # The filter-error factor is taken at the middle of the range, so that the model's corner at the locked code
-# is a prediction and not the same AC again.
+# is a prediction and not the same AC again. The core deck's slave_16_only stop measures this code alone.
 FACTOR_CODE = 16
 
 NAMES = ["f_clk_hz", "vcm_v", "vref1_v", "vref2_v", "rn_ohm", "eps_i", "offset_v", "cm0_f"] + \
@@ -91,7 +91,7 @@ def core_deck(corner, *variables):
 def core_figures(corner, record):
     """Both banks at CODES, the ramp current and the comparator's offset, from the core deck."""
     log = frontend.run(corner, record, core_deck(corner))
-    names = ["ramp_error_pct", "ramp_ua", "offset_mv"] + BANK_FIGURES + [f"cm_ff_{code}" for code in CODES] + \
+    names = ["ramp_error_pct", "offset_mv"] + BANK_FIGURES + [f"cm_ff_{code}" for code in CODES] + \
         [f"cs_ff_{code}" for code in CODES]
     return frontend.read_values(log, names)
 
@@ -109,10 +109,6 @@ def bank(figures, prefix):
     if base <= 0 or min(steps) <= 0:
         raise frontend.BenchError(f"{prefix} bank: a bit that adds no capacitance ({steps})")
     return base, steps
-
-
-def bank_at(base, steps, code):
-    return base + sum(step for b, step in enumerate(steps) if code >> b & 1)
 
 
 def resistor_figures(corner, record):

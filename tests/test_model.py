@@ -168,7 +168,6 @@ def test_banks_are_taken_bit_by_bit():
     base, steps = model.bank(figures, "cm")
     assert base == pytest.approx(3e-12)
     assert steps == pytest.approx([100e-15 * (1 << b) for b in range(5)])
-    assert model.bank_at(base, steps, 9) == pytest.approx(3.9e-12)
     figures["cm_ff_4"] = 3000
     with pytest.raises(frontend.BenchError):
         model.bank(figures, "cm")

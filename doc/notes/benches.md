@@ -335,5 +335,9 @@ mismatch and yield samples that follow the specification's first rows pushed `th
 - `yield` takes its sigmas from four core decks a corner, not five. Its three corners took 10.9 core-minutes of
   user time with `-j 3` at commit 1f30301, with the same yields.
 
-Replaying the 8a37497 run's own spans in the same order on 8 cores with those two cuts gives a spec check of
-about 25.9 min (26.4 with the first alone).
+Replaying the 8a37497 run's own spans in the same order on 8 cores with those two cuts gave a spec check of
+about 25.9 min (26.4 with the first alone). The clean-clone `.ci/run` of commit ffc59ce, with both cuts, passed in
+25 min 57 s (1557 s) with SIGNOFF PASS for both configurations and every figure as before. Its macro spec check
+took 1436 s and 167.9 core-minutes: `wake` 54.1, `mismatch` 21.9, `tuned` 20.9, `tuned_vcm` 14.3, `yield` 12.7,
+`thd` 8.6, `stability` 8.1, `agreement` 6.6, `power` 6.2, `noise` 6.0, `comparator_threshold` 5.0, `spread` 1.4
+and the others 2.1 in all. The wake-up record at ss_cold sets the floor, so the margin to 30 min is about 4 min.
