@@ -201,3 +201,9 @@ covers each case. Where that run is not built yet, or runs at typical only so fa
      - The benches notes ("CI's cost") give each bench's core-minutes from the run folders of the clean-clone
        ``.ci/run`` of commit ad85489 (21 min 46 s on 8 cores, about 158 core-minutes) and of commit 4933aba
        (20 min 7 s, about 142 core-minutes) against that of commit 100baeb, and what was tried and left out.
+   * - D12
+     - The documents left unstated the bridge's resistance behind the gain, the references' ratio behind the
+       corner, the held code's temperature and the pins the power-down figure reads.
+     - moderate
+     - README and datasheet state each.
+     - Documents only, no run.

@@ -1,10 +1,11 @@
 # daybreak
 
 daybreak is a resistive-sensor front end for a microcontroller's SAR ADC on IHP SG13G2. It is a 20 dB,
-fourth-order Butterworth active-RC leapfrog low-pass with a 250 kHz corner, fed from a resistive half-bridge.
-On every wake-up it tunes its own RC product to the 26 MHz system clock by master-slave discrete-capacitor
-tuning, copies the code to the filter's four capacitor banks, and powers the tuner down. It runs from the 1.2 V
-core supply over 1.08 to 1.32 V and from -40 to 85 C.
+fourth-order Butterworth active-RC leapfrog low-pass with a 250 kHz corner, fed from a resistive half-bridge. On
+every wake-up it tunes its own RC product to the 26 MHz system clock by master-slave discrete-capacitor tuning,
+copies the code to the filter's four capacitor banks, and powers the tuner down. It runs from the 1.2 V core
+supply over 1.08 to 1.32 V and from -40 to 85 C. The code is set at each wake and then held. The tuned corner is
+therefore met at the temperature of that wake, and the macro must be woken again after a change of temperature.
 
 The whole macro exists on transistors, and its core (tuner, comparator, master bank and int1's slave bank) is
 drawn on the kit's PCells by `scripts/draw_core.py`, extracted, and simulated inside the macro by every bench of
@@ -62,10 +63,10 @@ the same cap_cmim sub-units as the master, so the filter's time constants follow
 | Pin | Dir | Use |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| VIN | in | half-bridge output, around VCM |
-| VOUT | out | to the SAR ADC, VCM + 10 (VIN - VCM) at DC |
+| VIN | in | the output, around VCM, of a half-bridge of 500 ohm Thevenin resistance (two 1 kohm arms) excited from 1.2 V. The on-chip input resistor is 5 kohm, so a source of R ohm gives a gain of 10 x 5.5 kohm / (5 kohm + R). |
+| VOUT | out | to the SAR ADC. At DC it is VCM plus 10 times the bridge's open-circuit output about VCM. The gain from the VIN pin is 11. |
 | VCM | in | 0.600 V from a buffered reference: at most 200 ohm at DC, and at most 20 pF or at least 10 nF at the pin |
-| VREF1, VREF2 | in | 0.400 V, 0.2112 V, from the system's reference, through 100 ohm at most (see below) |
+| VREF1, VREF2 | in | 0.400 V, 0.2112 V, from the system's reference, through 100 ohm at most (see below). The tuned corner scales with (VCM - VREF1) / VREF2. Every figure here is for exact references, and an error in that ratio adds to the corner's error in full. |
 | CLK | in | 26 MHz system clock |
 | PD | in | power-down, active high |
 | LOCKED | out | high once the code is locked |
@@ -121,7 +122,7 @@ not a sign-off.
 | Clock edges reaching the logic while PD is high | 0 edges | 0 | 0 | 0 | `wake` | extracted | A |
 | Tuned corner of every mismatch sample, 20 samples | 235 to 265 kHz | | 236.00 to 243.61 kHz | | `mismatch` | model | C |
 | Yield of 1,000 model samples within 6% (stretch) | 99% | 100% (251.17 kHz) | 100% (237.04 to 243.91 kHz) | 100% (257.28 to 263.40 kHz) | `yield` | model | B |
-| Power-down current, analog and logic leakage | 2 uA | | | 1.08 uA | `powerdown` | extracted | A |
+| Power-down current at VDD, analog on transistors, logic leakage from the worst of the kit's Liberty views (none is at fast, 85 C). The VCM pin's current in power-down is not counted. | 2 uA | | | 1.08 uA | `powerdown` | extracted | A |
 | Locked power | 1.2 mW | 0.790 mW | | | `power` | extracted | A |
 | Input-referred noise, 1 kHz to 250 kHz, at 85 C (estimate from .noise) | 40 uVrms | 27.5 uVrms | | | `noise` | extracted | A |
 | THD at 300 mVpp output, 20 kHz | -50 dB | | -80.3 dB | | `thd` | extracted | A |
@@ -154,8 +155,8 @@ corner (run C):
 | Rn against int1's R1 lines | 0.6% | -0.50 to +0.48% | `resistor_mismatch` | schematic |
 
 The filter's DC offset is not trimmed: over 20 mismatch samples at tt with code 12 held, VOUT sits +1.03 mV
-above VCM on average with a sigma of 13.05 mV, or +0.10 mV and 1.31 mV at the input (`signoff sim` of `dc_offset`
-with 20 samples, as `make dc-offset` runs it, at commit c5b64a2, extracted core).
+above VCM on average with a sigma of 13.05 mV, or +0.10 mV and 1.31 mV at the bridge's open-circuit output
+(`signoff sim` of `dc_offset` with 20 samples, as `make dc-offset` runs it, at commit c5b64a2, extracted core).
 
 The drawn core alone (`signoff run signoff/core.toml` in the same run) has zero DRC errors in the kit's deck, an
 LVS match, `core_tracking` (the master against int1's slave bank over codes 0, 9, 15, 16, 24 and 31, mean

@@ -16,8 +16,8 @@ the macro is simulated as schematics with estimated wire loads.
 | Supply VDD | 1.08 to 1.32 V |
 | Temperature | -40 to 85 C |
 | Clock CLK | 26 MHz |
-| VCM, VREF1, VREF2 | 0.600 V, 0.400 V, 0.2112 V, referred to the macro's VSS |
-| Half-bridge excitation | 1.2 V (twice VCM), never VDD |
+| VCM, VREF1, VREF2 | 0.600 V, 0.400 V, 0.2112 V, referred to the macro's VSS. The tuned corner scales with (VCM - VREF1) / VREF2. Every figure here is for exact references, and an error in that ratio adds to the corner's error in full. |
+| Half-bridge | A half-bridge of 500 ohm Thevenin resistance (two 1 kohm arms) excited from 1.2 V (twice VCM), never from VDD. The on-chip input resistor is 5 kohm, so a source of R ohm gives a gain of 10 x 5.5 kohm / (5 kohm + R). |
 | ADC load on VOUT | the bench's: 2 pF, then 1 kohm into 5 pF |
 
 ## Pins
@@ -25,8 +25,8 @@ the macro is simulated as schematics with estimated wire loads.
 | Pin | Dir | Use | What it needs |
 |---|---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V | the references' ground tied to VSS |
-| VIN | in | half-bridge output, about VCM | a bridge excited from 1.2 V |
-| VOUT | out | VCM + 10 (VIN - VCM) at DC | an ADC input; see the DC offset below |
+| VIN | in | half-bridge output, about VCM | a half-bridge of 500 ohm Thevenin resistance (two 1 kohm arms) excited from 1.2 V. The on-chip input resistor is 5 kohm, so a source of R ohm gives a gain of 10 x 5.5 kohm / (5 kohm + R). |
+| VOUT | out | at DC, VCM plus 10 times the bridge's open-circuit output about VCM. The gain from the VIN pin is 11. | an ADC input; see the DC offset below |
 | VCM | in | 0.600 V, mid-rail bias and reset level | a buffer: at most 200 ohm at DC, and at most 20 pF or at least 10 nF at the pin |
 | VREF1, VREF2 | in | comparator threshold and ramp reference | at most 100 ohm |
 | CLK | in | 26 MHz system clock | valid by the end of the bias wait, 3.7 us after PD falls |
@@ -65,13 +65,13 @@ The runs are:
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|
-| Tuned -3 dB corner | 235 to 265 kHz | 252.10 kHz (code 12) | 236.79 kHz (code 8) | 263.30 kHz (code 18) | extracted | A |
+| Tuned -3 dB corner. The code is set at each wake and then held. The tuned corner is therefore met at the temperature of that wake, and the macro must be woken again after a change of temperature. | 235 to 265 kHz | 252.10 kHz (code 12) | 236.79 kHz (code 8) | 263.30 kHz (code 18) | extracted | A |
 | Tuned corner within 4% (stretch) | 240 to 260 kHz | 252.10 kHz | 236.79 kHz, unmet | 263.30 kHz, unmet | extracted | A |
 | Passband gain at 10 kHz | 19.5 to 20.5 dB | 20.02 dB | | | extracted | A |
 | Wake-up to locked and settled within 1% | 25 us | 12.06 us | 11.15 us | 8.085 us | extracted | A |
 | Tuned corner of every mismatch sample, 20 samples | 235 to 265 kHz | | 236.00 to 243.61 kHz (codes 7 and 8) | | model | C |
 | Yield of 1,000 model samples within 6% (stretch) | 99% | 100% (251.17 kHz) | 100% (237.04 to 243.91 kHz) | 100% (257.28 to 263.40 kHz) | model | B |
-| Power-down current, analog and logic leakage | 2 uA | | | 1.08 uA | extracted | A |
+| Power-down current at VDD, analog on transistors, logic leakage from the worst of the kit's Liberty views (none is at fast, 85 C). The VCM pin's current in power-down is not counted. | 2 uA | | | 1.08 uA | extracted | A |
 | Locked power | 1.2 mW | 0.790 mW | | | extracted | A |
 | Input-referred noise, 1 kHz to 250 kHz, at 85 C (estimate from .noise) | 40 uVrms | 27.5 uVrms | | | extracted | A |
 | THD at 300 mVpp output, 20 kHz | -50 dB | | -80.3 dB | | extracted | A |
@@ -93,10 +93,10 @@ fast_1p32V_m40C), and are listed under tt.
 ## DC offset, untrimmed
 
 With the code held at 12 and the tuner off at tt, the bridge at balance and the references through 100 ohm, VOUT
-sits above VCM by +4.08 mV without mismatch. Over 20 mismatch samples (run D, extracted core in the whole
-macro) the output offset has a mean of +1.03 mV and a sigma of 13.05 mV. Divided by the DC gain of 10, this is
-a mean of +0.10 mV and a sigma of 1.31 mV at the input. The offset comes from the six op-amps through the
-ladder's DC gains and is not trimmed, so a system that needs DC accuracy must calibrate it.
+sits above VCM by +4.08 mV without mismatch. Over 20 mismatch samples (run D, extracted core in the whole macro)
+the output offset has a mean of +1.03 mV and a sigma of 13.05 mV. Divided by the DC gain of 10, this is a mean
+of +0.10 mV and a sigma of 1.31 mV at the bridge's open-circuit output. The offset comes from the six op-amps
+through the ladder's DC gains and is not trimmed, so a system that needs DC accuracy must calibrate it.
 
 ## Model
 
