@@ -701,8 +701,10 @@ def draw_rows(canvas, devices, x0, y_top):
                     cap_y = base
                     canvas.pcell("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, x + 0.6, cap_y)
                     top_edge = cap_y + side
-                    canvas.box("tm1", cx - 1.0, top_edge - 1.0, cx + 1.0, top_edge + 1.75)
-                    canvas.square("tv1", cx, top_edge + 1.1, 0.42)
+                    # the Metal5 pad stands 0.3 um clear of the plate's Metal5 (M5.b); the via sits 0.14 um
+                    # inside it (TV1.c) and 0.44 um inside the TopMetal1 stub (TV1.d)
+                    canvas.box("tm1", cx - 1.0, top_edge - 1.0, cx + 1.0, top_edge + 1.9)
+                    canvas.square("tv1", cx, top_edge + 1.25, 0.42)
                     canvas.box("m5", cx - 0.5, top_edge + 0.6 + 0.3, cx + 0.5, top_edge + 1.6)
                     canvas.stack(cx, top_edge + 1.1, 3, 5)
                     canvas.stack(x + 0.4, top_edge + 0.2, 3, 5)

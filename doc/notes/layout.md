@@ -281,6 +281,10 @@ sized again, and cost 0.02% of spread, so they stay.
   tracks are now ordered by bit, bit 0 lowest, and bit 2's track lies next to O1's line instead. Its strip had
   to grow to 5.0 um, past the 3.7 um that the sizing had allowed.
 - The Via4 pair on the slave tabs stood 0.21 um apart (V4.b asks 0.22 um, 64 errors).
+- On each MIM of the transistor rows (`opamp_ref`'s and the two on VREF1) the TopVia1 on the top plate's stub
+  stood 10 nm past the bottom of its Metal5 pad (TV1.c asks 0.10 um of Metal5 all round). The kit's KLayout deck,
+  and so `signoff run`, did not report it. The via now sits 0.14 um inside the pad, and the TopMetal1 stub
+  reaches 0.15 um higher to keep TV1.d's 0.42 um.
 - The 3.495 um trim, centred in its 6.32 um slot, put its plates 2.5 nm off the grid (mim, Metal5, TopMetal1
   off-grid). The offset of a smaller MIM in its slot is now rounded to 5 nm.
 - The extracted comparator tripped 19 mV early at tt and 27 mV at ff_hot (schematic: 0.09 and −0.23 mV), with
@@ -323,6 +327,9 @@ In the drawn core the longest N+ area is a 4.68 um finger and every MOS row has 
 neither rule is near its limit. The widest lines next to others are the 0.6 um Metal4 straps and tracks (0.6 um
 apart) and the VC strips on Metal5 (at least 0.4 um from the plates). `tests/test_kit_rules.py` builds small
 layouts with known violations and clean cases, and runs the script on build/gds/core.gds.
+
+The deck's TV1.c also passed a TopVia1 that stood 10 nm out of its Metal5 pad (Failures met). No script of ours
+measures that rule.
 
 ## Planted fault
 
