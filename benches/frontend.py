@@ -68,17 +68,16 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(corner, name, text, timeout=1800):
-    """Runs one deck in the corner's folder and returns its output; any error fails the bench."""
+def run(corner, name, text):
+    """Runs one deck in the corner's folder and returns its output; any error fails the bench.
+
+    No time-out of its own: signoff's time-out for the bench (its minutes times patience) ends a run
+    that hangs, together with this ngspice, and fails the bench."""
     folder = corner.folder
     spiceinit(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                                timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise BenchError(f"{name}: ngspice ran past {timeout} s") from error
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:

@@ -250,8 +250,16 @@ layout checks and 6 runs share the first minutes with the macro's and no longer 
 
 The same clean-clone run of commit ad85489 on another 8-core host of this workplace, with an 8 MiB shared cache
 against 32 MiB here, took about twice as long a simulation (`tuned` at ss_cold 19.6 min, `thd` 23.1 min), and
-signoff's 30 min time-out stopped all three wake records, so that CI failed. `signoff/daybreak.toml` therefore
-doubles every bench's time-out (`patience = 2`); no bench is otherwise affected.
+a 30 min time-out stopped all three wake records, so that CI failed.
+
+The same happened in the clean-clone `.ci/run` of commit ea960f2 on another 8-core host (32 MiB shared cache),
+where `tuned` at ss_cold took 15.9 min. On that host `signoff sim signoff/daybreak.toml tuned --corner ss_cold`
+at commits ea960f2 and 82b9563, run side by side, took 13.1 and 13.0 min with the same figures, their lock deck
+12.8 min (5.3 min alone on the host of ad85489). All three wake records stopped at 30 min with "ngspice ran past 1800 s", which was
+`benches/frontend.py`'s own time-out on every ngspice run, not signoff's (wake has `minutes = 30`, then doubled
+by `patience = 2`). The bench's own time-out is gone, so signoff's time-out for each bench (its minutes times
+patience) is the only one, and it ends the bench's ngspice with it. `signoff/daybreak.toml` now triples every
+bench's time-out (`patience = 3`). No deck and no figure is affected.
 
 A second clean-clone `.ci/run`, of commit 4933aba (the notes and the time-outs changed, no bench), took 20 min 7 s
 (1207 s), of which the macro's spec check took 1171 s. Its spans: `wake` 51.6 (19.5 min at ss_cold), `tuned` 18.3,
