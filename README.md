@@ -103,8 +103,9 @@ start a wake-up. Flops powered up with PD low start in arbitrary states and may 
 
 The figures below agree with the datasheet, which names the same runs. Run A is the clean-clone `.ci/run` of
 commit d9c77cc, whose `signoff run` ended in SIGNOFF OPEN for `signoff/daybreak.toml` and SIGNOFF PASS for
-`signoff/core.toml`; the circuits and their benches have not changed since, and the drawn core only by three
-TopVia1 moved 0.15 um further into their Metal5 pads (design note "Drawn core", section "Failures met"). Run B is `signoff sim` of the model's
+`signoff/core.toml`; the circuits and the benches' decks have not changed since. The clean-clone `.ci/run` of commit
+714b9b7, whose drawn core has three TopVia1 moved 0.15 um further into their Metal5 pads, ended in SIGNOFF PASS
+for both and printed run A's figure at every corner of every row of run A below. Run B is `signoff sim` of the model's
 and the logic's benches at commit c5b64a2, and run C `signoff sim` of `mismatch` at commit ce0c759. "Extracted" means the whole macro with the extracted core inside and
 every other block as schematic, "schematic" a block bench that holds no drawn block, and "model" the real-number
 model on block decks of the extracted core. A blank cell is a corner at which that row is not judged. They are

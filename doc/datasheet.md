@@ -55,8 +55,9 @@ real-number model fed by block decks of the extracted core at the same corner, "
 Icarus and through OpenROAD. A blank cell is a corner at which the specification does not judge the row.
 
 The runs are:
-- A: the clean-clone `.ci/run` of commit d9c77cc. The circuits, the lock and AC benches and their decks have not
-  changed since, and the drawn core only by three TopVia1 moved 0.15 um further into their Metal5 pads.
+- A: the clean-clone `.ci/run` of commit d9c77cc. The circuits and the decks of the lock and AC benches have not
+  changed since. The clean-clone `.ci/run` of commit 714b9b7, whose drawn core has three TopVia1 moved 0.15 um
+  further into their Metal5 pads, ended in SIGNOFF PASS and printed run A's figure at every corner of its rows.
 - B: `signoff sim signoff/daybreak.toml agreement spread mismatch yield flow logicbench -j 7` at commit c5b64a2.
 - C: `signoff sim signoff/daybreak.toml mismatch -j 6` at commit ce0c759, whose mismatch bench takes the
   filter-error factor against the plain corner's R1 (design notes, "Real-number model").

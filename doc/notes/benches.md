@@ -259,7 +259,9 @@ at commits ea960f2 and 82b9563, run side by side, took 13.1 and 13.0 min with th
 `benches/frontend.py`'s own time-out on every ngspice run, not signoff's (wake has `minutes = 30`, then doubled
 by `patience = 2`). The bench's own time-out is gone, so signoff's time-out for each bench (its minutes times
 patience) is the only one, and it ends the bench's ngspice with it. `signoff/daybreak.toml` now triples every
-bench's time-out (`patience = 3`). No deck and no figure is affected.
+bench's time-out (`patience = 3`). No deck and no figure is affected. The clean-clone `.ci/run` of commit 714b9b7 on the
+same host passed in 39 min 53 s with 272 core-minutes of user time in all; the macro's spec check took 2234 s and
+its wake record at ss_cold 2003 s (tt 1590 s, ff_hot 1671 s).
 
 A second clean-clone `.ci/run`, of commit 4933aba (the notes and the time-outs changed, no bench), took 20 min 7 s
 (1207 s), of which the macro's spec check took 1171 s. Its spans: `wake` 51.6 (19.5 min at ss_cold), `tuned` 18.3,
